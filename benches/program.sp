@@ -1,0 +1,131 @@
+Awakey fuse programming
+.include $ROOT/cells/awakey_group.spice
+.include $ROOT/benches/include/fuse.sp
+
+* supplies through the array wiring estimates
+Vdd vdd_pin 0 {vdd}
+Rvdd vdd_pin vdd 2
+Vvssp vssp_pin 0 0
+Rvssp vssp vssp_pin 2
+Vrb rb 0 5
+
+* group wiring estimates, inside each group
+RGVA vdd vdd_a 1
+RGSA vssp_a vssp 1
+RGVB vdd vdd_b 1
+RGSB vssp_b vssp 1
+RGVD vdd vdd_d 1
+RGSD vssp_d vssp 1
+
+* row 0 powered from the start, row 1 unpowered
+Vpwsb0 pwsb0 0 0
+Vpwsb1 pwsb1_in 0 {vdd}
+Rpwsb1 pwsb1_in pwsb1 200
+Vwl wl 0 0
+
+* header drivers: row 0 groups a and b, row 1 group d
+Vrsel0 rsel0 0 {vdd}
+Vrsel1 rsel1 0 0
+Vpuen puen 0 {vdd}
+Vhdren hdren 0 0
+Vgsela gsela_in 0 PWL(0 0 100n 0 100.2n {vdd} 2.3u {vdd} 2.3002u 0)
+Rgsela gsela_in gsela 200
+Vgselb gselb_in 0 PWL(0 0 2.4u 0 2.4002u {vdd} 4.6u {vdd} 4.6002u 0)
+Rgselb gselb_in gselb 200
+XHA vdd 0 rsel0 gsela vdd puen hdrba puba awakey_header_driver
+XHB vdd 0 rsel0 gselb vdd puen hdrbb pubb awakey_header_driver
+XHD vdd 0 rsel1 gsela vdd puen hdrbd pubd awakey_header_driver
+
+* IN_LOW: group a blows all four, group b blows 1 and 3 and drives 2 (a cell at 1) low too
+Vina inla_in 0 PWL(0 {vdd} 200n {vdd} 200.5n 0 2.2u 0 2.2005u {vdd})
+Rina inla_in inla 500
+Vinbh inbh 0 {vdd}
+Vinb inlb_in 0 PWL(0 {vdd} 2.5u {vdd} 2.5005u 0 4.5u 0 4.5005u {vdd})
+Rinb inlb_in inlb 500
+
+* bitlines held by the predischarge
+RBL0 bl0 0 2k
+RBL1 bl1 0 2k
+RBL2 bl2 0 2k
+RBL3 bl3 0 2k
+RBL4 bl4 0 2k
+RBL5 bl5 0 2k
+RBL6 bl6 0 2k
+RBL7 bl7 0 2k
+
+* groups
+XA vdd_a 0 vssp_a pwsb0 wl bl0 bl1 bl2 bl3 inla inla inla inla hdrba puba hta fba0 fba1 fba2 fba3 awakey_group
+XB vdd_b 0 vssp_b pwsb0 wl bl4 bl5 bl6 bl7 inbh inlb inlb inlb hdrbb pubb htb fbb0 fbb1 fbb2 fbb3 awakey_group
+XD vdd_d 0 vssp_d pwsb1 wl bl0 bl1 bl2 bl3 inla inla inla inla hdrbd pubd htd fbd0 fbd1 fbd2 fbd3 awakey_group
+
+* fuses with their wiring estimates and current sense
+.subckt fusewire ht fb rb
+RFT ht n1 1.25
+VSENSE n1 n2 0
+XF n2 n3 rb awakey_fuse
+RFB n3 fb 1.5
+.ends fusewire
+XFA0 hta fba0 rb fusewire
+XFA1 hta fba1 rb fusewire
+XFA2 hta fba2 rb fusewire
+XFA3 hta fba3 rb fusewire
+XFB0 htb fbb0 rb fusewire
+XFB1 htb fbb1 rb fusewire
+XFB2 htb fbb2 rb fusewire
+XFB3 htb fbb3 rb fusewire
+XFD0 htd fbd0 rb fusewire
+XFD1 htd fbd1 rb fusewire
+XFD2 htd fbd2 rb fusewire
+XFD3 htd fbd3 rb fusewire
+
+* power-up states: group a all 0, group b 0 0 1 0
+.ic v(xa.x0.q)=0 v(xa.x0.qb)={vdd} v(xa.x1.q)=0 v(xa.x1.qb)={vdd}
+.ic v(xa.x2.q)=0 v(xa.x2.qb)={vdd} v(xa.x3.q)=0 v(xa.x3.qb)={vdd}
+.ic v(xb.x0.q)=0 v(xb.x0.qb)={vdd} v(xb.x1.q)=0 v(xb.x1.qb)={vdd}
+.ic v(xb.x2.q)={vdd} v(xb.x2.qb)=0 v(xb.x3.q)=0 v(xb.x3.qb)={vdd}
+
+.tran 1n 4.8u
+.control
+set num_threads=1
+save i(v.xfa0.vsense) i(v.xfa1.vsense) i(v.xfa2.vsense) i(v.xfa3.vsense)
+save i(v.xfb0.vsense) i(v.xfb1.vsense) i(v.xfb2.vsense) i(v.xfb3.vsense)
+save i(v.xfd0.vsense) i(v.xfd1.vsense) i(v.xfd2.vsense) i(v.xfd3.vsense)
+save v(xfa0.xf.s) v(xfb1.xf.s) v(xfb3.xf.s) v(xfb0.xf.s) v(xfb2.xf.s) v(hta) v(htb)
+run
+
+* selected current in group a before the first blow
+meas tran ia0 min i(v.xfa0.vsense) from=400n to=1.0u
+meas tran ia1 min i(v.xfa1.vsense) from=400n to=1.0u
+meas tran ia2 min i(v.xfa2.vsense) from=400n to=1.0u
+meas tran ia3 min i(v.xfa3.vsense) from=400n to=1.0u
+compose isel values ia0 ia1 ia2 ia3
+let sel = 1000*vecmin(isel)
+echo "selected_ma = $&sel"
+
+* unselected fuses over the whole operation
+let ib0 = abs(i(v.xfb0.vsense))
+let ib2 = abs(i(v.xfb2.vsense))
+let id0 = abs(i(v.xfd0.vsense))
+let id1 = abs(i(v.xfd1.vsense))
+let id2 = abs(i(v.xfd2.vsense))
+let id3 = abs(i(v.xfd3.vsense))
+meas tran ub0 max ib0
+meas tran ub2 max ib2
+meas tran ud0 max id0
+meas tran ud1 max id1
+meas tran ud2 max id2
+meas tran ud3 max id3
+compose iunsel values ub0 ub2 ud0 ud1 ud2 ud3
+let unsel = 1e6*vecmax(iunsel)
+echo "unselected_ua = $&unsel"
+
+* every selected fuse blew and no other did
+meas tran sa0 find v(xfa0.xf.s) at=4.8u
+meas tran sb1 find v(xfb1.xf.s) at=4.8u
+meas tran sb3 find v(xfb3.xf.s) at=4.8u
+meas tran sb0 find v(xfb0.xf.s) at=4.8u
+meas tran sb2 find v(xfb2.xf.s) at=4.8u
+echo "blown_selected = $&sa0 $&sb1 $&sb3"
+echo "blown_unselected = $&sb0 $&sb2"
+.endc
+.end
