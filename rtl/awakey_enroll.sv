@@ -116,14 +116,14 @@ module awakey_enroll #(
         logic [15:0] columns;
         columns = '0;
         for (int group = 0; group < 4; group++)
-            columns[4 * group + position] = data[group];
+            columns[4 * group + int'(position)] = data[group];
         return columns;
     endfunction
 
     function automatic logic [3:0] gather(input logic [15:0] columns, input logic [1:0] position);
         logic [3:0] data;
         for (int group = 0; group < 4; group++)
-            data[group] = columns[4 * group + position];
+            data[group] = columns[4 * group + int'(position)];
         return data;
     endfunction
 
@@ -408,7 +408,7 @@ module awakey_enroll #(
                             SAMPLE:
                                 for (int group = 0; group < 4; group++)
                                     if (!DONE || DOUT[group])
-                                        ones[4 * group + word] <= ones[4 * group + word] + 1'b1;
+                                        ones[4 * group + int'(word)] <= ones[4 * group + int'(word)] + 1'b1;
 
                             ATTEMPT:
                                 present <= (present & ~word_columns(word)) | spread(DONE ? DOUT : 4'hF, word);

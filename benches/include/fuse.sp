@@ -11,11 +11,11 @@ altermod sky130_fd_pr__res_generic_m2 rsh=1e9
 * passes 1 and then holds.
 .subckt awakey_fuse FT FB RB
 .param rfresh=20 ithr=6m
-BF FT FB I=V(FT,FB)/(rfresh+(1000*V(RB)-rfresh)*V(S))
-BACC 0 ACC I=1u*0.5*(1+tanh((sqrt(V(FT,FB)*V(FT,FB)+1e-12)/(rfresh+(1000*V(RB)-rfresh)*V(S))-ithr)/50u))
-CACC ACC 0 1p
-RACC ACC 0 1e13
-BS 0 S I=100u*0.5*(1+tanh((V(ACC)-1)/5m))*0.5*(1+tanh((0.995-V(S))/2m))
-CS S 0 1p
-RS S 0 1e13
+BF FT FB I=V(FT,FB)/(rfresh+(1000*V(RB)-rfresh)*max(min(V(S),1.01),0))
+BACC 0 ACC I=1m*0.5*(1+tanh((abs(V(FT,FB))/(rfresh+(1000*V(RB)-rfresh)*max(min(V(S),1.01),0))-ithr)/50u))
+CACC ACC 0 1n
+RACC ACC 0 1e10
+BS 0 S I=100m*0.5*(1+tanh((V(ACC)-1)/5m))*0.5*(1+tanh((0.995-V(S))/2m))
+CS S 0 1n
+RS S 0 1e10
 .ends awakey_fuse

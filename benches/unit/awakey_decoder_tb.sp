@@ -57,7 +57,7 @@ CRSEL7 rsel7 0 40f
 .tran 5p 50n
 .control
 set num_threads=1
-save vdd a2 wlen pwsen wl0 wl1 wl5 wl7 pwsb0 pwsb5 rsel0 rsel5
+save vdd a2 wlen pwsen wl0 wl1 wl5 wl7 pwsb0 pwsb5 rsel0 rsel5 vdd#branch
 echo "running the decoder transient"
 run
 meas tran vs find v(vdd) at=1n
@@ -121,5 +121,10 @@ echo "pwsb_kick_mv = $&pwsb_kick_mv"
 meas tran pwsb0_min min v(pwsb0) from=20n to=50n
 let pwsb_unsel_droop_mv = 1000*(vs - pwsb0_min)
 echo "pwsb_unsel_droop_mv = $&pwsb_unsel_droop_mv"
+
+* supply charge of one word line pulse, as a magnitude
+meas tran q_wl integ i(VDD) from=1n to=12n
+let wl_pulse_charge_pc = abs(q_wl)*1e12
+echo "wl_pulse_charge_pc = $&wl_pulse_charge_pc"
 .endc
 .end

@@ -21,8 +21,9 @@ RHDREN hdrens hdren 200
 VPUEN puens 0 PWL(0 0 10n 0 10.15n {vdd} 14n {vdd} 14.15n 0)
 RPUEN puens puen 500
 
-* driver with the header gate as a lumped load
-X1 vdd vss rsel gsel hdren puen hdrb1 pub1 awakey_header_driver
+* driver with the header gate as a lumped load, on its own supply meter
+VDD1 vdd vdd1 0
+X1 vdd1 vss rsel gsel hdren puen hdrb1 pub1 awakey_header_driver
 CHDRB1 hdrb1 0 1.2p
 CHDRW1 hdrb1 0 0.1p $ wire estimate
 CPUB1 pub1 0 5f $ pull-up gate and wire estimate
@@ -51,7 +52,7 @@ XMP3 fb3 da vssp 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=11.6 pd=6
 .tran 5p 90n
 .control
 set num_threads=1
-save vdd hdren puen hdrb1 pub1 hdrb2 ht vssp
+save vdd hdren puen hdrb1 pub1 hdrb2 ht vssp vdd1#branch
 echo "running the header driver transient"
 run
 meas tran vs find v(vdd) at=1n
@@ -100,5 +101,10 @@ meas tran d_rsel min v(hdrb1) from=73n to=79n
 meas tran d_gsel min v(hdrb1) from=80.5n to=83.9n
 let hdrb_desel_droop_mv = 1000*(vs - min(d_rsel, d_gsel))
 echo "hdrb_desel_droop_mv = $&hdrb_desel_droop_mv"
+
+* supply charge of the lumped driver for one read pulse, as a magnitude
+meas tran q_hdr integ i(VDD1) from=1n to=9.9n
+let read_charge_pc = abs(q_hdr)*1e12
+echo "read_charge_pc = $&read_charge_pc"
 .endc
 .end

@@ -129,16 +129,17 @@ module array_standin (
         end else if (!PWSEN && powered_row >= 0) begin
             powered_row = -1;
             last_power_down = $realtime;
-            if (!PUEN)
-                violation("PUEN fell before PWSEN");
         end else if (PWSEN && A[4:2] != powered_row) begin
             violation("row address changed while powered");
         end
     end
 
-    always @(negedge PUEN)
+    // Reset drops both at once, so look a moment later
+    always @(negedge PUEN) begin
+        #1;
         if (PWSEN)
             violation("PUEN fell before PWSEN");
+    end
 
     // Read access
     always @(posedge RE) begin

@@ -353,17 +353,20 @@ module tb_awakey_enroll;
         pulse_enroll();
         fork
             begin
-                repeat (40) begin
+                bit stop;
+                stop = 1'b0;
+                for (int toggle = 0; toggle < 40 && !stop; toggle++) begin
                     repeat (37) @(posedge CLK);
                     #20;
-                    if (!BUSY)
-                        break;
-                    ENROLL = 1'b1;
-                    KEY_RE = 1'b1;
-                    KEY_A = KEY_A + 5'd3;
-                    #40 KEY_RE = 1'b0;
-                    @(posedge CLK);
-                    #20 ENROLL = 1'b0;
+                    stop = !BUSY;
+                    if (!stop) begin
+                        ENROLL = 1'b1;
+                        KEY_RE = 1'b1;
+                        KEY_A = KEY_A + 5'd3;
+                        #40 KEY_RE = 1'b0;
+                        @(posedge CLK);
+                        #20 ENROLL = 1'b0;
+                    end
                 end
             end
             begin

@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reviewers who had only the
+requirements and the plan. Each finding below was worked through and the plan was
+changed where it held. No limit was eased. The last column names the test or run
+that covers the case in this project, or says plainly that none does yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - State read through the shared header node: a group that powers up 0 1 1 1
+       read with IN_LOW low in all four columns reads 0 in every column.
+     - Serious
+     - A read word is bit p of all four groups. A state read drives IN_LOW low in
+       column p of each group only.
+     - Bench ``stateread`` (row ``stateread_mixed_group``, every corner). The macro
+       bench (``make macro``), which is not yet in CI.
+   * - The 20 uA pull-up could not lift HT, four FB nodes and the bitline inside the
+       self-timed window at ss_cold.
+     - Serious
+     - Pull-up of 0.84/0.15 um (80 to 250 uA over the corners), held on for the
+       whole powered interval so that HT is at VDD before IN_LOW moves.
+     - Bench ``stateread`` at every corner. ``macro_bit_errors`` at ss_cold and
+       fs_cold is not yet run (pending).
+   * - Program order: IN_LOW low before the header turns on gives HT a 1.8 V step
+       and 180 to 500 uA in each unselected fuse (pattern 0101, ff_hot).
+     - Serious
+     - Pull-ups first, header one clock later, IN_LOW low only then, and IN_LOW
+       high before the header turns off.
+     - Bench ``program`` (0101 group, a cell at 1 with IN_LOW low, another group
+       and another row), row ``fuse_current_unselected``; sequencer tests in
+       ``tests/rtl``.
+   * - An instant fuse blow lifts HT by 80 mV in 2 ps and drives about 1 mA into a
+       neighbour's fuse.
+     - Serious
+     - The bench fuse reaches its blown value over about 10 ns.
+     - ``tests/fuse`` (ramp time) and bench ``program``.
+   * - A fuse left at 3 kohm reads 0 at verify (tt) but 1 in the field at sf_hot.
+     - Serious
+     - Verify is a margin read with half of each keeper off. The keeper is a
+       res_high_po resistor with a switch, so both trip points follow the
+       reference divider.
+     - Bench ``readpath`` (rows ``margin_read_partial`` and ``margin_read_blown``,
+       every corner); ``tests/rtl`` counts a partly blown fuse in ERRORS.
+   * - The macro bench's run time had no basis.
+     - Serious
+     - Counted budget of reads, power-ups and pulses, measured on a one-row
+       enrollment.
+     - Recorded one-row run in ``doc/macro_timing.md``. The measured cost is far
+       over the 15-minute budget, so the macro bench is not yet in CI.
+   * - The drawn group had no DRC or LVS verdict in a configuration of kind models.
+     - Serious
+     - The drawn group gets its own configuration of kind analog.
+     - Not built yet (pending).
+   * - A bit that powered up 0 three times in five powers up 1 again at a program
+       attempt with a chance of about 0.4.
+     - Minor
+     - Each attempt state-reads the row and pulses only bits that read 0 now, for up
+       to eight power-ups.
+     - ``tests/rtl`` (forced retry).
+   * - A second ENROLL could change the key.
+     - Minor
+     - Guard read before any programming (see the second review, case 3).
+     - ``tests/rtl``.
+   * - The budgets named ss_cold as the worst corner, but the n-channel devices are
+       weakest at sf_hot and the header at fs_cold.
+     - Minor
+     - Every budget is checked at all five corners. MPROG is 2 x 30 um and the
+       header 700 um, for 11 mA or more at every corner.
+     - Every row runs at all five corners.
+   * - Signed figures could hide a spike or fail a lone maximum.
+     - Minor
+     - Currents are printed as magnitudes.
+     - Benches ``program`` and ``readpower``.
+   * - The program bench could not set all four cells to 0.
+     - Minor
+     - Q and QB set by ``.ic`` with the row powered; least current taken before the
+       first blow; array wiring kept outside the group.
+     - Bench ``program``.
+   * - Pulse lengths counted in cycles of an unspecified clock.
+     - Minor
+     - CLK at most 10 MHz; 20 cycles of pulse and 2 of power-down.
+     - ``tests/rtl`` (every pulse exactly 20 cycles, no power-down short).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - With a 1.2 kohm keeper halved by MARGIN, a correctly blown 5 kohm fuse reads
+       1 in the margin read at sf_hot, so a good die is rejected.
+     - Serious
+     - Full keeper of about 0.65 kohm (res_high_po and switch), so the margin trip
+       lies between 3.3 and 4.3 kohm at every corner.
+     - Bench ``readpath``, row ``margin_read_blown`` at every corner.
+   * - The 8 mA row ignores the group's own wiring resistance.
+     - Serious
+     - The program bench adds 1.25 ohm at FT and 1.5 ohm at FB of each fuse and
+       1 ohm in the group's VDD and VSSP, besides 2 ohm of array wiring on each. The
+       values are estimates until the group is drawn.
+     - Bench ``program``, row ``fuse_current_selected``.
+   * - A row whose 16 majorities are all 1 has no blown fuse, so a second ENROLL
+       re-enrolls it and can change the key.
+     - Minor
+     - The sequencer fuse-reads all eight rows first and programs nothing if any
+       fuse of the macro is blown.
+     - ``tests/rtl`` (all-ones row and second ENROLL).
