@@ -10,14 +10,17 @@ Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd}
 Vvssp vssp 0 0
 
-* tester clock, 10 MHz
-Vclk clk 0 PULSE(0 {vdd} 50n 200p 200p 49.8n 100n)
+* tester clock, 10 MHz, as a digital source: an analog clock through a bridge gave the
+* co-simulation a second edge whenever ngspice rejected a time step across it
+Vcntl cntl 0 0
+ACLK cntl d_clk clock
+.model clock d_osc cntl_array=[-1 1] freq_array=[1e7 1e7] duty_cycle=0.5 init_phase=180 rise_delay=1p fall_delay=1p
 
 * sequencer and bench tester in Icarus
 .model tester d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/awakey_macro_tester.vvp"] delay=100p
 .model to_digital adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p
-ABIN [done dout3 dout2 dout1 dout0 clk] [d_done d_dout3 d_dout2 d_dout1 d_dout0 d_clk] to_digital
+ABIN [done dout3 dout2 dout1 dout0] [d_done d_dout3 d_dout2 d_dout1 d_dout0] to_digital
 ATEST [d_done d_dout3 d_dout2 d_dout1 d_dout0 d_clk]
 + [d_prog15 d_prog14 d_prog13 d_prog12 d_prog11 d_prog10 d_prog9 d_prog8
 + d_prog7 d_prog6 d_prog5 d_prog4 d_prog3 d_prog2 d_prog1 d_prog0

@@ -31,7 +31,7 @@ Key bit 16r + 4g + p is DOUT[g] of the read at row r and bit position p.
 
 ## Reading the key
 
-Set A and raise RE. DOUT and DONE are valid within 15 ns, and DOUT holds its value until the next read. Lower RE before the next read. MARGIN, SRD, PGM, PWSEN, PUEN and PROG stay low in the field.
+Set A and raise RE. DONE rises once DOUT is latched, and DOUT holds its value until the next read. Lower RE before the next read. The specification's limit from RE to latched data is 15 ns. The timer raises DONE 6.0 ns after RE at tt and 10.9 ns at ss_cold (schematic, timer block bench); the whole-macro figure is not measured yet. MARGIN, SRD, PGM, PWSEN, PUEN and PROG stay low in the field.
 
 ## Production programming procedure
 

@@ -20,8 +20,11 @@ Resolving 50 mV took 1.55 ns at ss_cold, because the input pair ran short of cur
 ## Reference moved with four latches
 VREF moved 14 mV when four latches fired on 5.5 pF of decoupling. The MIM decoupling is now 18.5 pF, and VREF moves 3.7 mV at most.
 
-## Digital clock inside the co-simulation
-With the tester clock generated inside Icarus, ngspice rejected time steps after the Verilog side had moved on, and the Icarus shim reported time reversal errors. The clock now comes from an ngspice source through a bridge.
+## Tester clock in the co-simulation
+With the tester clock generated inside Icarus, ngspice rejected time steps after the Verilog side had moved on, and the Icarus shim reported time reversal errors. An ngspice pulse source through an analog-to-digital bridge was worse: when ngspice rejected a step across a clock edge, the sequencer saw a second edge, sampled reads before DONE and counted blown fuses in the guard, so the first enrollment skipped every row. The clock now comes from a digital oscillator (d_osc) in ngspice, and reads are exactly 300 ns apart. The shim still reports a time reversal when a step is rejected just before a clock event (7 times in 6 us), which ngspice prints as an error; a run that prints it is void in sign-off, so this stays open.
+
+## Latch decision inside one time step
+A state read at ff_hot returned 1 for a cell at 0. The timer's SAE edge arrived after a quiet stretch in which the time step had grown to nanoseconds, and ngspice solved the whole latch decision in one step, on the wrong side. The read benches now set trtol=1, which keeps the step small at the edge; with it, the same case reads 0 at every corner.
 
 ## Whole-macro bench far over its CPU budget
-A read of the critical-row netlist (about 1,600 transistors) costs about 14 s of CPU, because every transistor is evaluated at each of about 1,200 Newton iterations per read and device bypass saves little. A whole enrollment and read-back is about 320 reads, so one run takes about an hour against the 15-minute budget. The stub cells, lumped loads and a larger maximum time step have been applied. The bench runs with `make macro` and is not yet in CI. See doc/macro_timing.md.
+A read of the critical-row netlist (about 1,600 transistors) costs about 9 s of CPU, because every transistor is evaluated at each of about 1,000 Newton iterations per read and device bypass saves little. A whole enrollment and read-back is about 370 reads, so one run takes about an hour against the 15-minute budget. The stub cells, lumped loads and a larger maximum time step have been applied. The bench runs with `make macro` and is not yet in CI. See doc/macro_timing.md.
