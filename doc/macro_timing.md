@@ -12,7 +12,7 @@ All runs are at tt on the schematic netlist, one thread, on the machine of this 
 | Guard reads, digital clock, trtol=1 | 6 us | 19 | about 70 s | 167 s | the bench as committed |
 | Guard reads and the first row, Icarus clock | 26 us | about 55 | 64 s | 771 s | before the clock and trtol fixes; time reversal errors |
 
-A read costs about 9 s of CPU with the committed bench, because all 1,600 transistors are evaluated at each of the roughly 1,000 Newton iterations that a read needs, and device bypass saves little. An idle stretch costs about 8 ms an iteration as well. The first enrollment of the sequencer makes 32 fuse reads, about 220 state reads and 60 margin reads, and the bench reads the key back 64 times, so a whole run is about 370 reads, roughly an hour, against the plan's 15 minutes. The cost of a power-up and of a program pulse has not been separated from that of the reads yet.
+A read costs about 9 s of CPU with the committed bench, because all 1,600 transistors are evaluated at each of the roughly 1,000 Newton iterations that a read needs, and device bypass saves little. An idle stretch costs about 8 ms an iteration as well. The first enrollment of the sequencer makes 32 fuse reads, about 220 state reads and 60 margin reads, and the bench reads the key back 64 times, so a whole run is about 370 reads, roughly an hour, against the bench's 15-minute budget. The cost of a power-up and of a program pulse has not been separated from that of the reads yet.
 
 ## Consequence
 
