@@ -1,0 +1,11 @@
+# Range crossings
+
+Before the corners count as closed, the shortest bench of each block was run once outside CI at crossings of the specification's ranges that the five sign-off corners leave out. The runs used the committed benches and cells with the kit's model files for each combination, on the schematic netlists, with ngspice on one thread. The cell and group are covered by the offset and program benches, the header driver by the program bench, the decoder, timer, column, latch and reference by the state-read and read-path benches.
+
+| Crossing | Models | offset | program: selected, unselected | state read | read path: field trip, margin trip |
+|---|---|---|---|---|---|
+| Fast and hot at low supply | ff, 1.62 V, 85 C, res and cap low | 0.0008 mV | 12.7 mA, 12.6 uA | 0 wrong | 1.61 kohm, 3.35 kohm |
+| Slow and cold, passives low | ss, 1.62 V, -20 C, res and cap low | 0.0008 mV | 11.1 mA, 12.8 uA | 0 wrong | 1.51 kohm, 3.17 kohm |
+| Fast and hot, passives high | ff, 1.98 V, 85 C, res and cap high | 0.0008 mV | 18.3 mA, 12.5 uA | 0 wrong | 2.17 kohm, 4.45 kohm |
+
+Every block works at each crossing, and every read-path decision is right (intact reads 1, 5 kohm reads 0 in both modes, 3 kohm reads 1 in a margin read). The margin trip moves from 3.17 to 4.45 kohm over these crossings, so the band between a partly blown 3 kohm fuse and a 5 kohm one is narrowest here. The whole-macro bench was not run at the crossings.
