@@ -46,7 +46,7 @@ Every figure below comes from the schematic netlists (no layout is drawn yet) an
 | State reads of a group at 0 1 1 1 (own row) | 0 wrong words | 0 | every corner | schematic, bench stateread |
 | Margin read of 5 kohm and 3 kohm fuses (own rows) | reads 0 and 1 | 0 and 1 | every corner | schematic, bench readpath |
 
-The read path bench gives a field trip resistance of 1.6 to 2.1 kohm and a margin trip of 3.3 to 4.3 kohm over the corners, and the sense latch resolves 50 mV in 0.49 ns at tt and 0.92 ns at ss_cold (schematic, bench readpath and the unit benches in benches/unit). The timer fires SAE 5.0 ns after RE at tt and 9.1 ns at ss_cold, and raises DONE at 6.0 and 10.9 ns (schematic, benches/unit/awakey_timer_tb.sp, run outside sign-off).
+The read path bench gives a field trip resistance of 1.6 to 2.1 kohm and a margin trip of 3.3 to 4.3 kohm over the corners, and the sense latch resolves 50 mV in 0.49 ns at tt and 0.92 ns at ss_cold (schematic, benches/unit/readpath_tb.sp and awakey_sense_tb.sp, run outside sign-off at each corner). doc/corner_crossings.md has the block benches at the range crossings. The timer fires SAE 5.0 ns after RE at tt and 9.1 ns at ss_cold, and raises DONE at 6.0 and 10.9 ns (schematic, benches/unit/awakey_timer_tb.sp, run outside sign-off).
 
 signoff/pending lists every row not met yet and every part of the specification not built yet. CI prints it.
 
