@@ -40,7 +40,7 @@ Every figure below comes from the schematic netlists (no layout is drawn yet) an
 | Current in each selected fuse | at least 8 mA | 11.1 mA | ss_cold | schematic, bench program |
 | Current in any fuse not to be blown | at most 50 uA | 17.9 uA | tt | schematic, bench program |
 | Supply current, reads at 10 MHz | at most 1 mA | 0.43 mA | tt | schematic, bench readpower (critical row and column) |
-| Whole macro, bit errors and read access | 0 errors, 15 ns | not run in CI | | see doc/macro_timing.md |
+| Whole macro, bit errors and read access | 0 errors, 15 ns | 0 errors, 5.92 ns (nominal devices, one run) | tt | schematic, benches/macro.sp run directly in ngspice outside sign-off, not in CI; see doc/macro_timing.md |
 | Model agreement, inter-chip Hamming distance | 15 %, 0.48 to 0.52 | not built | | pending |
 | Sequencer bench, reset test, flow slack and routing | 0, 0, 0 ns, 0 | not built as sign-off benches | | pending |
 | State reads of a group at 0 1 1 1 (own row) | 0 wrong words | 0 | every corner | schematic, bench stateread |
