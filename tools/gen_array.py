@@ -145,12 +145,15 @@ def critical():
     lines.append("* inputs of the header drivers that are not simulated")
     for row in range(ROWS):
         if row != CRITICAL_ROW:
-            lines += gate_load(f"RSEL{row}", f"RSEL{row}", 3 * 4.0, 3 * 2.5)
+            # RSEL gates of three drivers: NAND3 3/1.5 um and pull-up NAND 2/2 um
+            lines += gate_load(f"RSEL{row}", f"RSEL{row}", 3 * 5.0, 3 * 3.5)
     for group in range(GROUPS):
         if group != CRITICAL_GROUP:
-            lines += gate_load(f"GSEL{group}", f"GSEL{group}", 7 * 4.0, 7 * 2.5)
-    lines += gate_load("HDREN", "HDREN", 21 * 4.0, 21 * 2.5)
-    lines += gate_load("PUEN", "PUEN", 21 * 1.0, 21 * 1.0)
+            # GSEL gates of seven drivers: NAND3 3/1.5 um
+            lines += gate_load(f"GSEL{group}", f"GSEL{group}", 7 * 3.0, 7 * 1.5)
+    # HDREN and PUEN gates of the 21 drivers that are not simulated
+    lines += gate_load("HDREN", "HDREN", 21 * 3.0, 21 * 1.5)
+    lines += gate_load("PUEN", "PUEN", 21 * 2.0, 21 * 2.0)
     lines += ["", ".ends awakey_array_critical"]
     return lines
 
