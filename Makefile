@@ -3,7 +3,10 @@
 PYTHON ?= python3
 CORNER ?= tt
 GEN := build/gen
-VVP := build/cosim/awakey_macro_tester.vvp
+COSIM := build/cosim
+TESTER := $(COSIM)/awakey_macro_tester.so
+SHIM_SOURCE := $(abspath $(dir $(shell command -v ngspice))/../share/ngspice/scripts/src)
+MACRO_OUT := build/macro
 
 .PHONY: all build generated cosim test unit signoff sim macro clean
 
@@ -22,12 +25,28 @@ generated:
 	@diff -u benches/include/macro_fuses.sp $(GEN)/macro_fuses.sp
 	@echo "generated netlists match"
 
-# Build the sequencer and bench tester for d_cosim
-cosim: $(VVP)
+# Build the sequencer and bench tester for d_cosim with Verilator
+cosim: $(TESTER)
 
-$(VVP): rtl/awakey_enroll.sv benches/macro/awakey_macro_tester.sv
-	@mkdir -p $(dir $@)
-	iverilog -g2012 -Wall -Wno-timescale -s awakey_macro_tester -o $@ $^
+# The installed shim frees its VerilatedContext when setup returns while the model still
+# uses it, so the build takes a copy that keeps the context. vlnggen names its library
+# after a .v source only, so the .sv build comes out as .so and is renamed.
+$(TESTER): rtl/awakey_enroll.sv benches/macro/awakey_macro_tester.sv
+	@echo "building the macro bench tester"
+	@rm -rf $(COSIM)/verilator && mkdir -p $(COSIM)/verilator/src
+	@sed -e 's/const std::unique_ptr<VerilatedContext> contextp{new VerilatedContext};/VerilatedContext *contextp = new VerilatedContext;/' \
+		-e 's/new Vlng{contextp.get()}/new Vlng{contextp}/' \
+		$(SHIM_SOURCE)/verilator_shim.cpp > $(COSIM)/verilator/src/verilator_shim.cpp
+	@grep -q 'VerilatedContext \*contextp = new VerilatedContext;' $(COSIM)/verilator/src/verilator_shim.cpp \
+		|| { echo "error: the installed verilator_shim.cpp changed, the context fix did not apply"; exit 1; }
+	@cp $(SHIM_SOURCE)/verilator_main.cpp $(COSIM)/verilator/src/
+	@ln -s $(SHIM_SOURCE)/ngspice $(COSIM)/verilator/src/ngspice
+	@cd $(COSIM)/verilator && ngspice -- vlnggen -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL --no-timing \
+		--top-module awakey_macro_tester $(abspath $^) > build.log 2>&1 \
+		|| { cat build.log; exit 1; }
+	@test -f $(COSIM)/verilator/.so || { cat $(COSIM)/verilator/build.log; echo "error: vlnggen made no library"; exit 1; }
+	@mv $(COSIM)/verilator/.so $@
+	@echo "built $@"
 
 # Run the project's own tests
 unit: build
@@ -44,11 +63,16 @@ signoff: build
 
 test: unit signoff
 
-# Whole macro at one corner, outside CI
+# Whole macro at one corner, one mismatch sample, with its progress
 macro: build
-	signoff sim benches/macro.toml macro --corner $(CORNER)
-	@grep -h -E "^(key row|enrollment|read-back|bench finished)" \
-		build/signoff/macro.sim.macro/spec/macro/$(CORNER)*/run.log || true
+	@rm -rf $(MACRO_OUT)
+	@signoff sim signoff/awakey.toml macro --corner $(CORNER) --samples 1 --out $(MACRO_OUT) \
+		> $(MACRO_OUT).log 2>&1 & \
+	run=$$!; \
+	log=$(MACRO_OUT)/spec/macro/$(CORNER)_sample_1/run.log; \
+	while [ ! -f $$log ] && kill -0 $$run 2>/dev/null; do sleep 2; done; \
+	tail --pid=$$run -n +1 -F $$log 2>/dev/null | grep --line-buffered -E "^(read |pulse |enrollment|key row|read-back|[a-z_]+ = )"; \
+	wait $$run; status=$$?; tail -n 3 $(MACRO_OUT).log; exit $$status
 
 sim: CORNER = tt
 sim: macro

@@ -16,32 +16,50 @@ Vcntl cntl 0 0
 ACLK cntl d_clk clock
 .model clock d_osc cntl_array=[-1 1] freq_array=[1e7 1e7] duty_cycle=0.5 init_phase=180 rise_delay=1p fall_delay=1p
 
-* sequencer and bench tester in Icarus
-.model tester d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/awakey_macro_tester.vvp"] delay=100p
+* sequencer and bench tester, Verilated
+.model tester d_cosim simulation="$ROOT/build/cosim/awakey_macro_tester.so" delay=100p
 .model to_digital adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p
+.model sign_bridge adc_bridge in_low=-0.1 in_high=0.1 rise_delay=10p fall_delay=10p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p
+
+* state of each simulated cell, Q above QB, for the expected key
+BSTATE0 state0 0 V=V(xarray.xg_7_0.x0.q)-V(xarray.xg_7_0.x0.qb)
+BSTATE1 state1 0 V=V(xarray.xg_7_0.x1.q)-V(xarray.xg_7_0.x1.qb)
+BSTATE2 state2 0 V=V(xarray.xg_7_0.x2.q)-V(xarray.xg_7_0.x2.qb)
+BSTATE3 state3 0 V=V(xarray.xg_7_0.x3.q)-V(xarray.xg_7_0.x3.qb)
+BSTATE4 state4 0 V=V(xarray.xg_7_1.x0.q)-V(xarray.xg_7_1.x0.qb)
+BSTATE5 state5 0 V=V(xarray.xg_7_1.x1.q)-V(xarray.xg_7_1.x1.qb)
+BSTATE6 state6 0 V=V(xarray.xg_7_1.x2.q)-V(xarray.xg_7_1.x2.qb)
+BSTATE7 state7 0 V=V(xarray.xg_7_1.x3.q)-V(xarray.xg_7_1.x3.qb)
+BSTATE8 state8 0 V=V(xarray.xg_7_2.x0.q)-V(xarray.xg_7_2.x0.qb)
+BSTATE9 state9 0 V=V(xarray.xg_7_2.x1.q)-V(xarray.xg_7_2.x1.qb)
+BSTATE10 state10 0 V=V(xarray.xg_7_2.x2.q)-V(xarray.xg_7_2.x2.qb)
+BSTATE11 state11 0 V=V(xarray.xg_7_2.x3.q)-V(xarray.xg_7_2.x3.qb)
+BSTATE12 state12 0 V=V(xarray.xg_7_3.x0.q)-V(xarray.xg_7_3.x0.qb)
+BSTATE13 state13 0 V=V(xarray.xg_7_3.x1.q)-V(xarray.xg_7_3.x1.qb)
+BSTATE14 state14 0 V=V(xarray.xg_7_3.x2.q)-V(xarray.xg_7_3.x2.qb)
+BSTATE15 state15 0 V=V(xarray.xg_7_3.x3.q)-V(xarray.xg_7_3.x3.qb)
+BSTATE16 state16 0 V=V(xarray.xc_0.q)-V(xarray.xc_0.qb)
+BSTATE17 state17 0 V=V(xarray.xc_1.q)-V(xarray.xc_1.qb)
+BSTATE18 state18 0 V=V(xarray.xc_2.q)-V(xarray.xc_2.qb)
+BSTATE19 state19 0 V=V(xarray.xc_3.q)-V(xarray.xc_3.qb)
+BSTATE20 state20 0 V=V(xarray.xc_4.q)-V(xarray.xc_4.qb)
+BSTATE21 state21 0 V=V(xarray.xc_5.q)-V(xarray.xc_5.qb)
+BSTATE22 state22 0 V=V(xarray.xc_6.q)-V(xarray.xc_6.qb)
+ASTATE [state0 state1 state2 state3 state4 state5 state6 state7 state8 state9 state10 state11 state12 state13 state14 state15 state16 state17 state18 state19 state20 state21 state22]
++ [d_state0 d_state1 d_state2 d_state3 d_state4 d_state5 d_state6 d_state7 d_state8 d_state9 d_state10 d_state11 d_state12 d_state13 d_state14 d_state15 d_state16 d_state17 d_state18 d_state19 d_state20 d_state21 d_state22] sign_bridge
 ABIN [done dout3 dout2 dout1 dout0] [d_done d_dout3 d_dout2 d_dout1 d_dout0] to_digital
-ATEST [d_done d_dout3 d_dout2 d_dout1 d_dout0 d_clk]
-+ [d_prog15 d_prog14 d_prog13 d_prog12 d_prog11 d_prog10 d_prog9 d_prog8
+ATEST [d_state22 d_state21 d_state20 d_state19 d_state18 d_state17 d_state16 d_state15 d_state14 d_state13 d_state12 d_state11 d_state10 d_state9 d_state8 d_state7 d_state6 d_state5 d_state4 d_state3 d_state2 d_state1 d_state0
++ d_done d_dout3 d_dout2 d_dout1 d_dout0 d_clk]
++ [d_finished d_phase d_prog15 d_prog14 d_prog13 d_prog12 d_prog11 d_prog10 d_prog9 d_prog8
 + d_prog7 d_prog6 d_prog5 d_prog4 d_prog3 d_prog2 d_prog1 d_prog0
-+ d_puen d_pwsen d_pgm d_srd d_margin d_a4 d_a3 d_a2 d_a1 d_a0 d_re
-+ d_biterr7 d_biterr6 d_biterr5 d_biterr4 d_biterr3 d_biterr2 d_biterr1 d_biterr0
-+ d_finished d_phase d_skipped7 d_skipped6 d_skipped5 d_skipped4 d_skipped3 d_skipped2 d_skipped1 d_skipped0
-+ d_errors7 d_errors6 d_errors5 d_errors4 d_errors3 d_errors2 d_errors1 d_errors0 d_enroll_done d_busy] tester
++ d_puen d_pwsen d_pgm d_srd d_margin d_a4 d_a3 d_a2 d_a1 d_a0 d_re] tester
 ABOUT [d_re d_a0 d_a1 d_a2 d_a3 d_a4 d_margin d_srd d_pgm d_pwsen d_puen
 + d_prog0 d_prog1 d_prog2 d_prog3 d_prog4 d_prog5 d_prog6 d_prog7
-+ d_prog8 d_prog9 d_prog10 d_prog11 d_prog12 d_prog13 d_prog14 d_prog15]
++ d_prog8 d_prog9 d_prog10 d_prog11 d_prog12 d_prog13 d_prog14 d_prog15 d_phase d_finished]
 + [l_re l_a0 l_a1 l_a2 l_a3 l_a4 l_margin l_srd l_pgm l_pwsen l_puen
 + l_prog0 l_prog1 l_prog2 l_prog3 l_prog4 l_prog5 l_prog6 l_prog7
-+ l_prog8 l_prog9 l_prog10 l_prog11 l_prog12 l_prog13 l_prog14 l_prog15] to_analog
-ASTAT [d_biterr0 d_biterr1 d_biterr2 d_biterr3 d_biterr4 d_biterr5 d_biterr6 d_biterr7
-+ d_errors0 d_errors1 d_errors2 d_errors3 d_errors4 d_errors5 d_errors6 d_errors7
-+ d_skipped0 d_skipped1 d_skipped2 d_skipped3 d_skipped4 d_skipped5 d_skipped6 d_skipped7
-+ d_finished d_phase d_busy]
-+ [biterr0 biterr1 biterr2 biterr3 biterr4 biterr5 biterr6 biterr7
-+ errors0 errors1 errors2 errors3 errors4 errors5 errors6 errors7
-+ skipped0 skipped1 skipped2 skipped3 skipped4 skipped5 skipped6 skipped7
-+ finished phase busy] to_analog
++ l_prog8 l_prog9 l_prog10 l_prog11 l_prog12 l_prog13 l_prog14 l_prog15 phase finished] to_analog
 
 * pin buffers and the macro
 XPINS vddl 0 l_re l_a0 l_a1 l_a2 l_a3 l_a4 l_margin l_srd l_pgm l_pwsen l_puen
@@ -64,24 +82,23 @@ BRB rb 0 V=5+995*V(phase)/{vdd}
 
 * long enough for eight program attempts on every row; the run stops once the tester finishes
 .param tstop=600u
-.options bypass=1
-* keep the truncation check tight: a self-timed latch decision must not fall inside one step
-.options trtol=1
+* KLU with the default pivot threshold keeps stale pivots and takes twice the Newton
+* iterations here; at 0.1 it takes as many as Sparse at under half the cost.
+.options bypass=1 klu pivrel=0.1
 .tran 1n {tstop} 0 20n
 .control
 set num_threads=1
-save re done dout0 dout1 dout2 dout3 finished phase busy pwsen pgm
-+ biterr0 biterr1 biterr2 biterr3 biterr4 biterr5 biterr6 biterr7
-+ errors0 errors1 errors2 errors3 errors4 errors5 errors6 errors7
-+ skipped0 skipped1 skipped2 skipped3 skipped4 skipped5 skipped6 skipped7
+
+* XSPICE sets trtol to 1 once A devices are in the deck. At 7 a latch could decide inside
+* one 130 to 250 ps step and read a 5 kohm fuse as intact in a margin read; 3 keeps nine
+* or more time points in each decision at tt, ss_cold and ff_hot.
+set xtrtol=3
+save re done dout0 dout1 dout2 dout3 finished phase pwsen pgm srd margin
 stop when v(finished) > 0.8
 run
-rusage totcputime
+rusage totcputime traniter trantime tranpoints accept rejected
 set wr_singlescale
 set wr_vecnames
-wrdata macro.dat re done dout0 dout1 dout2 dout3 finished phase busy pwsen pgm
-+ biterr0 biterr1 biterr2 biterr3 biterr4 biterr5 biterr6 biterr7
-+ errors0 errors1 errors2 errors3 errors4 errors5 errors6 errors7
-+ skipped0 skipped1 skipped2 skipped3 skipped4 skipped5 skipped6 skipped7
+wrdata macro.dat re done dout0 dout1 dout2 dout3 finished phase pwsen pgm srd margin
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Awakey macro bench figures: read access time and the result buses of the bench tester."""
+"""Awakey macro bench figures: read access time over every read of the run."""
 import argparse
 import math
 import os
@@ -85,15 +85,6 @@ def read_access(data, vdd, outputs):
     return worst, len(re_rise), missing
 
 
-def bus(data, prefix, width, vdd):
-    """Value of a bus from its bits' last samples."""
-    value = 0
-    for bit in range(width):
-        if column(data, f"{prefix}{bit}")[-1] > vdd / 2:
-            value |= 1 << bit
-    return value
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data", nargs="?", default=None,
@@ -118,9 +109,6 @@ def main(argv=None):
         worst, reads, missing = read_access(data, vdd, ["dout0", "dout1", "dout2", "dout3"])
         if column(data, "finished")[-1] <= vdd / 2:
             raise DataError("the bench tester did not finish")
-        bit_errors = bus(data, "biterr", 8, vdd)
-        enroll_errors = bus(data, "errors", 8, vdd)
-        skipped = bus(data, "skipped", 8, vdd)
     except DataError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -130,9 +118,6 @@ def main(argv=None):
     print(f"reads = {reads}")
     print(f"reads_without_done = {missing}")
     print(f"read_access_ns = {worst * 1e9:.4f}")
-    print(f"bit_errors = {bit_errors}")
-    print(f"enroll_errors = {enroll_errors}")
-    print(f"skipped_rows = {skipped}")
     return 0
 
 

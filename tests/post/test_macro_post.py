@@ -10,8 +10,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "..", "tools"))
 import macro_post  # noqa: E402
 
 VDD = 1.8
-NAMES = ["time", "re", "done", "dout0", "dout1", "dout2", "dout3", "finished"] + \
-    [f"biterr{i}" for i in range(8)] + [f"errors{i}" for i in range(8)] + [f"skipped{i}" for i in range(8)]
+NAMES = ["time", "re", "done", "dout0", "dout1", "dout2", "dout3", "finished"]
 
 
 def step(t, at, rise=0.1e-9, high=VDD):
@@ -27,7 +26,7 @@ def pulse(t, start, stop):
     return step(t, start) - step(t, stop)
 
 
-def write(path, reads, bit_errors=0, finished=True):
+def write(path, reads, finished=True):
     """Reads: list of (re_start, done_at, {output index: toggle time}), RE high for 100 ns."""
     times = [i * 0.05e-9 for i in range(int(400e-9 / 0.05e-9))]
     with open(path, "w") as out:
@@ -43,8 +42,6 @@ def write(path, reads, bit_errors=0, finished=True):
                         level = VDD - level if t >= toggles[index] + 0.1e-9 else level
                 outs.append(level)
             row = [t, re, done] + outs + [VDD if finished else 0.0]
-            row += [VDD if bit_errors >> i & 1 else 0.0 for i in range(8)]
-            row += [0.0] * 16
             out.write(" ".join(f"{value:.6e}" for value in row) + "\n")
 
 
@@ -93,10 +90,10 @@ class Command(unittest.TestCase):
     def test_figures(self):
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "a.dat")
-            write(path, [(10e-9, 16e-9, {2: 17e-9})], bit_errors=5)
+            write(path, [(10e-9, 16e-9, {2: 17e-9}), (210e-9, 213e-9, {})])
             result = self.command(path, "--vdd", "1.8")
             self.assertEqual(result.returncode, 0, result.stderr)
-            self.assertIn("bit_errors = 5", result.stdout)
+            self.assertIn("reads = 2", result.stdout)
             figures = dict(line.split(" = ") for line in result.stdout.splitlines())
             self.assertAlmostEqual(float(figures["read_access_ns"]), 7.05, delta=0.1)
 
