@@ -102,6 +102,19 @@ compose isel values ia0 ia1 ia2 ia3
 let sel = 1000*vecmin(isel)
 echo "selected_ma = $&sel"
 
+* peak currents of a fuse and of the group, for the group's metal
+let igroup = i(v.xfa0.vsense) + i(v.xfa1.vsense) + i(v.xfa2.vsense) + i(v.xfa3.vsense)
+meas tran pa0 max i(v.xfa0.vsense)
+meas tran pa1 max i(v.xfa1.vsense)
+meas tran pa2 max i(v.xfa2.vsense)
+meas tran pa3 max i(v.xfa3.vsense)
+meas tran pgroup max igroup
+compose ipeak values pa0 pa1 pa2 pa3
+let peak_fuse = 1000*vecmax(ipeak)
+let peak_group = 1000*pgroup
+echo "peak_fuse_ma = $&peak_fuse"
+echo "peak_group_ma = $&peak_group"
+
 * unselected fuses over the whole operation
 let ib0 = abs(i(v.xfb0.vsense))
 let ib2 = abs(i(v.xfb2.vsense))

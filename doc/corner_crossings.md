@@ -9,3 +9,7 @@ Before the corners count as closed, the shortest bench of each block was run onc
 | Fast and hot, passives high | ff, 1.98 V, 85 C, res and cap high | 0.0008 mV | 18.3 mA, 12.5 uA | 0 wrong | 2.17 kohm, 4.45 kohm |
 
 Every block works at each crossing, and every read-path decision is right (intact reads 1, 5 kohm reads 0 in both modes, 3 kohm reads 1 in a margin read). The margin trip moves from 3.17 to 4.45 kohm over these crossings, so the band between a partly blown 3 kohm fuse and a 5 kohm one is narrowest here. The whole-macro bench was not run at the crossings.
+
+## Peak program current
+
+The program current is largest at ff, 1.98 V and -20 C, which no sign-off corner covers. The program bench was run there once outside CI (`signoff sim signoff/awakey.toml program --corner ff_hot --at temp=-20`, schematic). Each of the four fuses of a group carries 20.3 mA before it blows and the group 81.2 mA, against 17.8 mA and 71.1 mA at ff_hot. The largest current in a fuse not to be blown is 22.6 uA there. The drawn group's HT strap, header source and drain metal and VSSP metal are sized for 20 mA a fuse and 80 mA a group.
