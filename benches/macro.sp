@@ -77,6 +77,19 @@ CDOUT2 dout2 0 50f
 CDOUT3 dout3 0 50f
 CDONE done 0 50f
 
+* restart the time step as the timer's last stage rises and as SAE rises
+* At trtol 7 alone a latch could decide inside one 130 to 250 ps step and read a 5 kohm
+* fuse as intact in a margin read. Each bridge output change is a breakpoint, so the
+* decision is taken in 11 or more steps of at most 160 ps. The probes load no node.
+.model early_probe adc_bridge in_low={vdd/3} in_high={vdd/3} rise_delay=1p fall_delay=1p
+.model sae_probe adc_bridge in_low={vdd/6} in_high={vdd/6} rise_delay=1p fall_delay=1p
+.model step_dac dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p
+APROBE1 [xarray.xtimer.chain4] [d_early] early_probe
+APROBE2 [xarray.sae] [d_sense] sae_probe
+ASTEP [d_early d_sense] [step_early step_sense] step_dac
+RSTEP1 step_early 0 1e6
+RSTEP2 step_sense 0 1e6
+
 * blown value: 5 kohm, then 1 Mohm for the second read-back
 BRB rb 0 V=5+995*V(phase)/{vdd}
 
@@ -89,10 +102,9 @@ BRB rb 0 V=5+995*V(phase)/{vdd}
 .control
 set num_threads=1
 
-* XSPICE sets trtol to 1 once A devices are in the deck. At 7 a latch could decide inside
-* one 130 to 250 ps step and read a 5 kohm fuse as intact in a margin read; 3 keeps nine
-* or more time points in each decision at tt, ss_cold and ff_hot.
-set xtrtol=3
+* XSPICE sets trtol to 1 once A devices are in the deck, which doubles the cost; 7 is
+* ngspice's own default. The step restarts below keep the latch decisions resolved.
+set xtrtol=7
 save re done dout0 dout1 dout2 dout3 finished phase pwsen pgm srd margin
 stop when v(finished) > 0.8
 run

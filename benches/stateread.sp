@@ -1,87 +1,128 @@
-Awakey state read of a mixed group
+Awakey state read of mixed groups on the timing chain
 .include $ROOT/cells/awakey_group.spice
+.include $ROOT/benches/include/pins.sp
 .include $ROOT/benches/include/fuse.sp
+.include $ROOT/benches/include/critical_row.sp
 
-* supplies
+* supply the core and the pin buffers
 Vdd vdd 0 {vdd}
+Vddl vddl 0 {vdd}
 Vvssp vssp 0 0
 Vrb rb 0 5
 
-* row powered and pull-up on, as in enrollment
-Vpwsen pwsen 0 {vdd}
-Vpuen puen 0 {vdd}
-Vrselp a2 0 0
-Va3 a3 0 0
-Va4 a4 0 0
-Vsrd srd 0 {vdd}
-Vpgm pgm 0 0
-Vmargin margin 0 0
+* power row 7 with its pull-ups on, as in enrollment
+* Word p is read every 100 ns: address and IN_LOW of column p of every group, then RE for 20 ns.
+Vre re_in 0 PULSE(0 {vdd} 30n 0.2n 0.2n 19.8n 100n)
+Va0 a0_in 0 PWL(0 0 105n 0 105.2n {vdd} 205n {vdd} 205.2n 0 305n 0 305.2n {vdd})
+Va1 a1_in 0 PWL(0 0 205n 0 205.2n {vdd})
+Vword0 word0_in 0 PWL(0 0 5n 0 5.2n {vdd} 60n {vdd} 60.2n 0)
+Vword1 word1_in 0 PWL(0 0 105n 0 105.2n {vdd} 160n {vdd} 160.2n 0)
+Vword2 word2_in 0 PWL(0 0 205n 0 205.2n {vdd} 260n {vdd} 260.2n 0)
+Vword3 word3_in 0 PWL(0 0 305n 0 305.2n {vdd} 360n {vdd} 360.2n 0)
+Vhigh high 0 {vdd}
+Vlow low 0 0
 
-* word p = 0..3 every 100 ns: address and IN_LOW of column p, then RE for 20 ns
-Va0 a0s 0 PWL(0 0 100n 0 100.2n {vdd} 200n {vdd} 200.2n 0 300n 0 300.2n {vdd})
-Va1 a1s 0 PWL(0 0 200n 0 200.2n {vdd})
-Ra0 a0s a0 500
-Ra1 a1s a1 500
-Vre res 0 PULSE(0 {vdd} 30n 0.2n 0.2n 20n 100n)
-Rre res re 500
-Vp0 prog0s 0 PWL(0 0 5n 0 5.2n {vdd} 60n {vdd} 60.2n 0)
-Vp1 prog1s 0 PWL(0 0 105n 0 105.2n {vdd} 160n {vdd} 160.2n 0)
-Vp2 prog2s 0 PWL(0 0 205n 0 205.2n {vdd} 260n {vdd} 260.2n 0)
-Vp3 prog3s 0 PWL(0 0 305n 0 305.2n {vdd} 360n {vdd} 360.2n 0)
-Rp0 prog0s prog0 500
-Rp1 prog1s prog1 500
-Rp2 prog2s prog2 500
-Rp3 prog3s prog3 500
+* buffer the pins on the logic supply
+XPINS vddl 0 re_in a0_in a1_in high high high low high low high high
++ word0_in word1_in word2_in word3_in word0_in word1_in word2_in word3_in
++ word0_in word1_in word2_in word3_in word0_in word1_in word2_in word3_in
++ re a0 a1 a2 a3 a4 margin srd pgm pwsen puen
++ prog0 prog1 prog2 prog3 prog4 prog5 prog6 prog7 prog8 prog9 prog10 prog11 prog12 prog13 prog14 prog15
++ awakey_pin_buffers
 
-* read path of one group
-XTIMER vdd 0 re a0 a1 srd pgm wlen hdren blpre keepen sae done p0 p1 p2 p3 gsel0 gsel1 gsel2 gsel3 awakey_timer
-XDEC vdd 0 a2 a3 a4 wlen pwsen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 pwsb0 pwsb1 pwsb2 pwsb3 pwsb4 pwsb5 pwsb6 pwsb7
-+ rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 awakey_decoder
-XHD vdd 0 rsel0 gsel0 hdren puen hdrb pub awakey_header_driver
-XG vdd 0 vssp pwsb0 wl0 bl0 bl1 bl2 bl3 in_low0 in_low1 in_low2 in_low3 hdrb pub ht fb0 fb1 fb2 fb3 awakey_group
-XCOL vdd 0 bl0 bl1 bl2 bl3 p0 p1 p2 p3 blpre keepen margin prog0 prog1 prog2 prog3 in_low0 in_low1 in_low2 in_low3 sa
-+ awakey_column
-XSENSE vdd 0 sa vref sae dout awakey_sense
-XREF vdd 0 vref awakey_reference
-CDOUT dout 0 50f
-XF0 ht fb0 rb awakey_fuse
-XF1 ht fb1 rb awakey_fuse
-XF2 ht fb2 rb awakey_fuse
-XF3 ht fb3 rb awakey_fuse
+* attach intact fuses
+XF_7_0_0 ht_7_0 fb_7_0_0 rb awakey_fuse
+XF_7_0_1 ht_7_0 fb_7_0_1 rb awakey_fuse
+XF_7_0_2 ht_7_0 fb_7_0_2 rb awakey_fuse
+XF_7_0_3 ht_7_0 fb_7_0_3 rb awakey_fuse
+XF_7_1_0 ht_7_1 fb_7_1_0 rb awakey_fuse
+XF_7_1_1 ht_7_1 fb_7_1_1 rb awakey_fuse
+XF_7_1_2 ht_7_1 fb_7_1_2 rb awakey_fuse
+XF_7_1_3 ht_7_1 fb_7_1_3 rb awakey_fuse
+XF_7_2_0 ht_7_2 fb_7_2_0 rb awakey_fuse
+XF_7_2_1 ht_7_2 fb_7_2_1 rb awakey_fuse
+XF_7_2_2 ht_7_2 fb_7_2_2 rb awakey_fuse
+XF_7_2_3 ht_7_2 fb_7_2_3 rb awakey_fuse
+XF_7_3_0 ht_7_3 fb_7_3_0 rb awakey_fuse
+XF_7_3_1 ht_7_3 fb_7_3_1 rb awakey_fuse
+XF_7_3_2 ht_7_3 fb_7_3_2 rb awakey_fuse
+XF_7_3_3 ht_7_3 fb_7_3_3 rb awakey_fuse
 
-* wire estimates of the seven other rows on each bitline
-CBL0 bl0 0 100f
-CBL1 bl1 0 100f
-CBL2 bl2 0 100f
-CBL3 bl3 0 100f
+* power the groups up to 0 1 1 1, 1 0 1 1, 0 1 0 1 and 0 0 0 1
+.ic v(xg_7_0.x0.q)=0 v(xg_7_0.x0.qb)={vdd} v(xg_7_0.x1.q)={vdd} v(xg_7_0.x1.qb)=0
+.ic v(xg_7_0.x2.q)={vdd} v(xg_7_0.x2.qb)=0 v(xg_7_0.x3.q)={vdd} v(xg_7_0.x3.qb)=0
+.ic v(xg_7_1.x0.q)={vdd} v(xg_7_1.x0.qb)=0 v(xg_7_1.x1.q)=0 v(xg_7_1.x1.qb)={vdd}
+.ic v(xg_7_1.x2.q)={vdd} v(xg_7_1.x2.qb)=0 v(xg_7_1.x3.q)={vdd} v(xg_7_1.x3.qb)=0
+.ic v(xg_7_2.x0.q)=0 v(xg_7_2.x0.qb)={vdd} v(xg_7_2.x1.q)={vdd} v(xg_7_2.x1.qb)=0
+.ic v(xg_7_2.x2.q)=0 v(xg_7_2.x2.qb)={vdd} v(xg_7_2.x3.q)={vdd} v(xg_7_2.x3.qb)=0
+.ic v(xg_7_3.x0.q)=0 v(xg_7_3.x0.qb)={vdd} v(xg_7_3.x1.q)=0 v(xg_7_3.x1.qb)={vdd}
+.ic v(xg_7_3.x2.q)=0 v(xg_7_3.x2.qb)={vdd} v(xg_7_3.x3.q)={vdd} v(xg_7_3.x3.qb)=0
 
-* power-up states 0 1 1 1
-.ic v(xg.x0.q)=0 v(xg.x0.qb)={vdd} v(xg.x1.q)={vdd} v(xg.x1.qb)=0
-.ic v(xg.x2.q)={vdd} v(xg.x2.qb)=0 v(xg.x3.q)={vdd} v(xg.x3.qb)=0
+* start each latch on the value opposite to word 0
+.ic v(xsense0.q)={vdd} v(xsense0.qb)=0 v(xsense1.q)=0 v(xsense1.qb)={vdd}
+.ic v(xsense2.q)={vdd} v(xsense2.qb)=0 v(xsense3.q)={vdd} v(xsense3.qb)=0
 
+.options bypass=1
 * keep the truncation check tight: a self-timed latch decision must not fall inside one step
 .options trtol=1
-.tran 0.1n 400n 0 5n
+.tran 0.1n 351n 0 5n
 .control
 set num_threads=1
-save dout done re vdd
+save vdd re sae vref dout0 dout1 dout2 dout3 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 run
 
-* sample DOUT as RE falls, word by word
-meas tran d0 find v(dout) at=49n
-meas tran d1 find v(dout) at=149n
-meas tran d2 find v(dout) at=249n
-meas tran d3 find v(dout) at=349n
+* set the decision levels and the expected states, word by word and group by group
 let half = v(vdd)[0]/2
-let b0 = d0 gt half
-let b1 = d1 gt half
-let b2 = d2 gt half
-let b3 = d3 gt half
-let wrong = (b0 ne 0) + (b1 ne 1) + (b2 ne 1) + (b3 ne 1)
-echo "word0_v = $&d0"
-echo "word1_v = $&d1"
-echo "word2_v = $&d2"
-echo "word3_v = $&d3"
-echo "state_errors = $&wrong"
+let high = 0.9*v(vdd)[0]
+let low = 0.1*v(vdd)[0]
+set lines = ( bl0 bl4 bl8 bl12 bl1 bl5 bl9 bl13 bl2 bl6 bl10 bl14 bl3 bl7 bl11 bl15 )
+set outputs = ( dout0 dout1 dout2 dout3 )
+compose expected values 0 1 0 0 1 0 1 0 1 1 0 0 1 1 1 1
+
+* count the words with any bit wrong or undecided as RE falls
+* The margin is each bitline against VREF as SAE rises, signed so that it is positive on the expected side.
+let errors = 0
+let word = 0
+let case = 0
+while word lt 4
+  let read = word + 1
+  let t_re = -1
+  let t_end = -1
+  let t_sae = -1
+  meas tran t_re when v(re)=$&half rise=$&read
+  meas tran t_end when v(re)=$&half fall=$&read
+  meas tran t_sae when v(sae)=$&half rise=1 from=$&t_re to=$&t_end
+  let sae_ns = 1e9*(t_sae - t_re)
+  echo "sae_ns = $&sae_ns"
+  meas tran ref find v(vref) at=$&t_sae
+  let word_wrong = 0
+  let margin_min = 1e3
+  let group = 1
+  while group le 4
+    let index = case + 1
+    meas tran level find v($lines[$&index]) at=$&t_sae
+    meas tran out find v($outputs[$&group]) at=$&t_end
+    let right = expected[case]
+    let margin = 1000*(level - ref)*(2*right - 1)
+    if margin lt margin_min
+      let margin_min = margin
+    end
+    if (out gt high) ne right
+      let word_wrong = 1
+      echo "wrong bit: word $&word group $&group at $&out V"
+    end
+    if (out lt high) & (out gt low)
+      let word_wrong = 1
+      echo "undecided bit: word $&word group $&group at $&out V"
+    end
+    let case = case + 1
+    let group = group + 1
+  end
+  echo "state_margin_mv = $&margin_min"
+  let errors = errors + word_wrong
+  let word = word + 1
+end
+echo "state_errors = $&errors"
+rusage all
 .endc
 .end

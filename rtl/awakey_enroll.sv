@@ -215,25 +215,30 @@ module awakey_enroll #(
                     if (state == POWER_SETTLE) begin
                         next_step = STEP_STATE_READ;
                         next_word = 2'd0;
+                    end else if (state == READ_RESTORE && word != 2'd3) begin
+                        next_step = STEP_STATE_READ;
+                        next_word = word + 2'd1;
+                    end else if (state == READ_RESTORE && (pass != PASS_WIDTH'(POWER_UPS - 1) || blow == 16'b0)) begin
+                        next_step = STEP_POWER_DOWN;
+                    // The first attempt keeps the row powered and takes the last sampling reads as its state read
                     end else if (state == READ_RESTORE) begin
-                        if (word != 2'd3) begin
-                            next_step = STEP_STATE_READ;
-                            next_word = word + 2'd1;
-                        end else begin
+                        next_phase   = ATTEMPT;
+                        next_attempt = ATTEMPT_WIDTH'(1);
+                        group_found  = next_group(pulse, 3'd0);
+                        if (group_found == 3'd4) begin
                             next_step = STEP_POWER_DOWN;
+                        end else begin
+                            next_step = STEP_PROGRAM;
+                            next_word = 2'(group_found);
                         end
                     end else if (pass != PASS_WIDTH'(POWER_UPS - 1)) begin
                         next_step = STEP_POWER_UP;
                         next_pass = pass + 1'b1;
-                    end else if (blow == 16'b0) begin
+                    end else begin
                         next_step    = STEP_MARGIN_READ;
                         next_phase   = VERIFY;
                         next_word    = 2'd0;
                         next_attempt = '0;
-                    end else begin
-                        next_step    = STEP_POWER_UP;
-                        next_phase   = ATTEMPT;
-                        next_attempt = ATTEMPT_WIDTH'(1);
                     end
                 end
 
@@ -405,10 +410,12 @@ module awakey_enroll #(
                                     SKIPPED[row] <= 1'b1;
 
                             // A failed state read counts as ones so that nothing is blown on it
-                            SAMPLE:
+                            SAMPLE: begin
                                 for (int group = 0; group < 4; group++)
                                     if (!DONE || DOUT[group])
                                         ones[4 * group + int'(word)] <= ones[4 * group + int'(word)] + 1'b1;
+                                present <= (present & ~word_columns(word)) | spread(DONE ? DOUT : 4'hF, word);
+                            end
 
                             ATTEMPT:
                                 present <= (present & ~word_columns(word)) | spread(DONE ? DOUT : 4'hF, word);

@@ -90,10 +90,13 @@ module awakey_macro_tester (
     always_ff @(posedge clk) begin
         prog_last <= prog;
         if (busy && re) begin
+            string kind;
+            kind = srd ? "state read" : (margin ? "margin read" : "fuse read");
             reads <= reads + 1;
-            $display("read %0d: %s row %0d word %0d, DOUT %b%s", reads + 1,
-                     srd ? "state read" : (margin ? "margin read" : "fuse read"),
-                     a[4:2], a[1:0], dout, done ? "" : ", no DONE");
+            if (done)
+                $display("read %0d: %s of row %0d word %0d, DOUT %b", reads + 1, kind, a[4:2], a[1:0], dout);
+            else
+                $display("read %0d: %s of row %0d word %0d, no DONE", reads + 1, kind, a[4:2], a[1:0]);
         end
         if (busy && pgm && prog != 16'b0 && prog_last == 16'b0)
             $display("pulse row %0d group %0d, PROG %b", a[4:2], a[1:0], prog);

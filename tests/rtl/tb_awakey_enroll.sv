@@ -227,7 +227,7 @@ module tb_awakey_enroll;
         for (int row = 0; row < 8; row++) begin
             state_expected += 4 * array.powerups[row];
             if (array.powerups[row] > 0)
-                margin_expected += 4 * ((array.powerups[row] > 5) ? array.powerups[row] - 5 : 1);
+                margin_expected += 4 * ((array.powerups[row] > 5) ? array.powerups[row] - 4 : 1);
         end
         return array.fuse_reads == 32 && array.state_reads == state_expected
                && array.margin_reads == margin_expected;
@@ -255,6 +255,7 @@ module tb_awakey_enroll;
     int           marginal_three;
     int           forced_index;
     int           partial_index;
+    int           disagreeing;
     string        detail;
 
     initial begin
@@ -273,7 +274,7 @@ module tb_awakey_enroll;
             if (array.bias[index] == 20)
                 forced_index = index;
         array.bias[forced_index] = 0;
-        array.forced_one[forced_index] = 5;
+        array.forced_one[forced_index] = 4;
         $display("first enrollment, seed %0d, bit %0d powers up 1 at the first attempt", SEED, forced_index);
         enroll("first enrollment", finished);
         expected = expected_key();
@@ -291,7 +292,7 @@ module tb_awakey_enroll;
               $sformatf("%0d bits differ, %0d bits blown", $countones(key ^ expected), 128 - $countones(expected)));
         check(finished && ERRORS == 8'd0 && SKIPPED == 8'd0, "no errors on first enrollment",
               $sformatf("ERRORS %0d, SKIPPED %b", ERRORS, SKIPPED));
-        check(array.powerups[forced_index / 16] >= 7 && array.fuse[forced_index] == array.BLOWN,
+        check(array.powerups[forced_index / 16] >= 6 && array.fuse[forced_index] == array.BLOWN,
               "retry after a bit powered up 1",
               $sformatf("row %0d had %0d power-ups", forced_index / 16, array.powerups[forced_index / 16]));
 
@@ -337,14 +338,20 @@ module tb_awakey_enroll;
         $display("enrollment with bit %0d refusing to blow fully", partial_index);
         enroll("partly blown enrollment", finished);
         field_read(partial_index / 16, partial_index % 4, key[3:0]);
-        check(ERRORS == 8'd1 && array.fuse[partial_index] == array.PARTLY,
+
+        // Count every bit whose fuse disagrees with its majority, the partly blown one among them
+        disagreeing = 0;
+        for (int index = 0; index < 128; index++)
+            disagreeing += (array.majority(index) == 1) ? (array.fuse[index] != array.INTACT)
+                                                        : (array.fuse[index] != array.BLOWN);
+        check(ERRORS == 8'(disagreeing) && disagreeing >= 1 && array.fuse[partial_index] == array.PARTLY,
               "partly blown fuse counted in ERRORS",
-              $sformatf("ERRORS %0d, row %0d had %0d power-ups", ERRORS, partial_index / 16,
-                        array.powerups[partial_index / 16]));
+              $sformatf("ERRORS %0d, %0d bits disagree, row %0d had %0d power-ups", ERRORS, disagreeing,
+                        partial_index / 16, array.powerups[partial_index / 16]));
         check(key[(partial_index % 16) / 4] == 1'b0, "partly blown fuse reads 0 in a field read",
               $sformatf("DOUT %b", key[3:0]));
-        check(array.powerups[partial_index / 16] == 5 + MAX_ATTEMPTS, "attempts stop at the limit",
-              $sformatf("%0d program attempts", array.powerups[partial_index / 16] - 5));
+        check(array.powerups[partial_index / 16] == 4 + MAX_ATTEMPTS, "attempts stop at the limit",
+              $sformatf("%0d program attempts", array.powerups[partial_index / 16] - 4));
 
         // ENROLL and KEY_RE while BUSY
         restart_array(SEED + 3);
