@@ -120,3 +120,79 @@ Second review
      - The sequencer fuse-reads all eight rows first and programs nothing if any
        fuse of the macro is blown.
      - ``tests/rtl`` (all-ones row and second ENROLL).
+
+Review of the first cut
+-----------------------
+
+These findings are those of the Design review of the Awakey plan, section Review
+of the first cut (findings 14 to 22). That review read every netlist, the benches
+and the macro bench's tester, and made short runs at tt and whole runs of the
+macro bench at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The macro bench checked the key against itself: its tester took the
+       expected key from DOUT, so a sense latch stuck at 1 gave 0 bit errors.
+     - Serious
+     - The tester takes the expected key from the sign of V(Q) - V(QB) of each
+       simulated cell at each sampling state read, counts state reads that
+       disagree with their cell, and the bench runs on fixed-seed mismatch samples.
+     - Bench ``macro``, rows ``macro_typical`` and ``macro_bit_errors``. The stuck
+       latch (``tests/faults/sense_stuck_one.patch``) is a recorded run, not a
+       fault entry, for the bench's cost (``doc/macro_timing.md``).
+   * - The read path rows came from ideal drivers and a fixed SAE at 8 ns, so a
+       timer firing before the bitline settles would pass them.
+     - Serious
+     - The read path and state-read benches drive the path through the pin
+       buffers, timer, decoder and header drivers with the critical netlist's loads.
+     - Benches ``readpath`` and ``stateread`` at every corner.
+   * - The read path rows held on nominal devices only, with a 3 kohm margin read
+       about 15 mV over the latch's trip at slow and cold.
+     - Minor
+     - The read path rows run on fixed-seed mismatch samples, every sample held.
+     - Benches ``readpath`` and ``stateread``.
+   * - The offset and power-up benches release the pair on an ideal 1 ns PWSB
+       edge, where the decoder's own edge takes tens of nanoseconds.
+     - Minor
+     - PWSB to come from the decoder's driver at each corner.
+     - Not done yet (pending).
+   * - A new die could ship unenrolled after one wrong guard read, with ERRORS 0
+       and an all-ones key.
+     - Minor
+     - The production procedure rejects a first enrollment with SKIPPED not zero.
+     - Datasheet, production programming procedure, step 6.
+   * - The program current peaks at ff, 1.98 V and -20 C, a crossing no corner
+       looks at, and that current sizes the group's metal.
+     - Minor
+     - The program bench is run once at that crossing and the drawn group's metal
+       is sized for its peak.
+     - Run ``signoff sim signoff/awakey.toml program --corner ff_hot --at
+       temp=-20`` outside CI (schematic): 20.3 mA a fuse and 81.2 mA a group
+       (Corner crossings). The group's metal widths follow the drawn group.
+   * - The datasheet gave VSSP at 1.8 V and said that the whole-macro figure was
+       not measured.
+     - Minor
+     - VSSP is the 0 V program return. The datasheet now names the macro bench.
+     - Datasheet.
+   * - ngspice folds names to lower case, so the decoder's and timer's inner
+       address nodes were their own ports and every address reached row 0 through
+       the pin buffers.
+     - Serious
+     - Inner nodes renamed apart from every port. A decode bench drives all 32
+       addresses through the pin buffers and counts the wrong select lines.
+     - Bench ``decode``, row ``address_decode`` at every corner, and the planted
+       fault ``tests/faults/decoder_inner_alias.patch``.
+   * - With the addresses fixed, enrollment did not converge at tt: margin reads of
+       blown fuses kept returning 1 and rows used all eight attempts.
+     - Serious
+     - The cause was numerical. At a truncation tolerance of 7 a latch's whole
+       decision fell inside one 130 to 250 ps time step. The macro bench restarts
+       the time step as the timer's last stage and SAE rise.
+     - Bench ``macro``: its figure ``bit_errors`` adds the sequencer's ERRORS to
+       the read-back errors, so ``macro_typical`` fails unless ERRORS is 0.

@@ -28,3 +28,15 @@ A state read at ff_hot returned 1 for a cell at 0. The timer's SAE edge arrived 
 
 ## Whole-macro bench far over its CPU budget
 A read of the critical-row netlist (about 1,600 transistors) costs about 9 s of CPU, because every transistor is evaluated at each of about 1,000 Newton iterations per read and device bypass saves little. A whole enrollment and read-back is about 370 reads, so one run takes about an hour against the 15-minute budget. The stub cells, lumped loads and a larger maximum time step have been applied. The bench runs with `make macro` and is not yet in CI. See doc/macro_timing.md.
+
+## Decoder and timer inputs latched by their own inverters
+Driven through the standard-cell pin buffers, every address reached row 0. ngspice folds node names to lower case, so the decoder's inner true-address nodes a2 to a4 were its ports A2 to A4 (and a0, a1 in the timer): each true-address inverter drove its own input and formed a latch with the inverter before it. The benches drove these pins from ideal sources through 500 ohm, which overpowered the latch, so none of them showed it. The inner nodes are now addr0 to addr4 and addr0_b to addr4_b, and the decode bench drives all 32 addresses through the pin buffers and counts the wrong select lines at every corner.
+
+## Margin reads flipped inside one time step
+In the macro bench at tt with mismatch, margin reads of blown 5 kohm fuses returned 1 on some latches, so the sequencer kept retrying rows (row 7 used all eight attempts). The bitline sat about 88 mV below VREF, but with the truncation tolerance at ngspice's default of 7 the latch's whole decision fell inside one 130 to 250 ps time step, and the solution landed on either side depending on the mismatch. With nominal devices the same reads were right. The bench now restarts the time step where the timer's last delay stage and SAE cross a threshold (probes through bridges that load no node), which gives 11 or more steps in every decision at tt, ss_cold and ff_hot for the cost of about 1% more iterations. A truncation tolerance of 3 also cured it, for 31% more iterations.
+
+## Macro bench dominated by the sparse solver
+On this machine a read of the critical-row netlist cost 15 to 18 s of CPU, of which the Sparse solver's factor and solve took 42%. KLU with its default pivot threshold needed twice the Newton iterations, which is why it first looked no faster. With a pivot threshold of 0.1 KLU takes exactly the iterations and time points of Sparse, the waveforms agree within picoseconds, and the analysis costs 2.3 times less.
+
+## Header driver loads of the critical netlist
+The lumped gates that stand for the header drivers that are not simulated were 4/2.5 um on every input, so RSEL carried too little load and GSEL and HDREN too much, and PUEN half its load. They are now taken from awakey_header_driver: 5/3.5 um on RSEL, 3/1.5 um on GSEL and HDREN, and 2/2 um on PUEN for each driver.
