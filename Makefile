@@ -7,8 +7,10 @@ COSIM := build/cosim
 TESTER := $(COSIM)/awakey_macro_tester.so
 SHIM_SOURCE := $(abspath $(dir $(shell command -v ngspice))/../share/ngspice/scripts/src)
 MACRO_OUT := build/macro
+JOBS ?= 2
+SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all build generated cosim test unit signoff sim macro clean
+.PHONY: all build generated cosim test unit signoff sim macro crossings stuck-latch clean
 
 all: build
 
@@ -56,10 +58,12 @@ unit: build
 	bash tests/cosim/run.sh
 	$(PYTHON) tests/unit/periphery_benches.py
 	$(PYTHON) tests/unit/readpath_benches.py
+	bash tests/sequencer/run.sh
+	bash tests/flow/run.sh
 
 # Sign off the configuration
 signoff: build
-	signoff run signoff/awakey.toml
+	signoff run signoff/awakey.toml -j $(SIGNOFF_JOBS)
 
 test: unit signoff
 
@@ -76,6 +80,24 @@ macro: build
 
 sim: CORNER = tt
 sim: macro
+
+# Whole macro once at each range crossing, one mismatch sample, outside sign-off
+crossings: build
+	signoff sim benches/crossings/macro_crossings.toml macro --samples 1 -j $(JOBS) --out build/crossings
+
+# Whole macro at tt on a copy with the sense latch stuck at 1, which must show bit errors
+STUCK := build/stuck_latch
+stuck-latch:
+	@rm -rf $(STUCK) && mkdir -p $(STUCK)/tree
+	@tar -c --exclude=./build --exclude=./.git . | tar -x -C $(STUCK)/tree
+	@patch -d $(STUCK)/tree -p1 < tests/faults/sense_stuck_one.patch
+	@$(MAKE) -C $(STUCK)/tree cosim
+	@cd $(STUCK)/tree && signoff sim signoff/awakey.toml macro --corner tt --samples 1 --out ../run \
+		> ../run.log 2>&1; status=$$?; tail -n 20 ../run.log; \
+	errors=$$(sed -n 's/^.*bit_errors = *\([0-9][0-9]*\).*$$/\1/p' ../run/spec/macro/tt_sample_1/run.log | tail -n 1); \
+	if [ -z "$$errors" ]; then echo "stuck latch: no bit_errors figure (status $$status)"; exit 1; fi; \
+	if [ "$$errors" -gt 0 ]; then echo "stuck latch caught: bit_errors = $$errors"; \
+	else echo "stuck latch missed: bit_errors = 0"; exit 1; fi
 
 clean:
 	rm -rf build
