@@ -1,16 +1,28 @@
 Awakey mismatch power-up
 .include $ROOT/cells/awakey_group.spice
+.include $ROOT/cells/awakey_decoder.spice
 .include $ROOT/benches/include/fuse.sp
 
-* supplies and row controls
+* supplies
 Vdd vdd 0 {vdd}
 Vvssp vssp 0 0
-Vpwsb pwsb_in 0 PWL(0 {vdd} 5n {vdd} 6n 0)
-Rpwsb pwsb_in pwsb 200
 Vrb rb 0 5
 
+* decoder on row 0, PWSEN through a kit buffer
+* PWSB comes from the decoder's own NAND2 driver, so the pair sees the row's real power-up edge.
+Vlow low 0 0
+Vpwsen pwsen_in 0 PWL(0 0 5n 0 5.2n {vdd})
+XBPWSEN pwsen_in 0 0 vdd vdd pwsen sky130_fd_sc_hd__buf_2
+XDEC vdd 0 low low low low pwsen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
++ pwsb pwsb1 pwsb2 pwsb3 pwsb4 pwsb5 pwsb6 pwsb7 rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 awakey_decoder
+
+* rest of row 0 on PWSB: 12 cells' gates and three groups' wire
+XLPWSBP vdd pwsb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XLPWSBN 0 pwsb 0 0 sky130_fd_pr__nfet_01v8 w=15.12 l=0.15 ad=4.3848 as=4.3848 pd=30.82 ps=30.82
+CWPWSB pwsb 0 38f
+
 * group, pull-up on, header off, bitlines held low
-XDUT vdd 0 vssp pwsb 0 bl0 bl1 bl2 bl3 vdd vdd vdd vdd vdd 0 ht fb0 fb1 fb2 fb3 awakey_group
+XDUT vdd 0 vssp pwsb wl0 bl0 bl1 bl2 bl3 vdd vdd vdd vdd vdd 0 ht fb0 fb1 fb2 fb3 awakey_group
 RBL0 bl0 0 1k
 RBL1 bl1 0 1k
 RBL2 bl2 0 1k
@@ -20,10 +32,10 @@ XF1 ht fb1 rb awakey_fuse
 XF2 ht fb2 rb awakey_fuse
 XF3 ht fb3 rb awakey_fuse
 
-.tran 20p 25n
+.tran 20p 50n
 .control
 set num_threads=1
-save v(xdut.x0.q) v(xdut.x0.qb) v(xdut.x1.q) v(xdut.x1.qb) v(xdut.x2.q) v(xdut.x2.qb) v(xdut.x3.q) v(xdut.x3.qb) v(xdut.vc0)
+save v(pwsb) v(xdut.x0.q) v(xdut.x0.qb) v(xdut.x1.q) v(xdut.x1.qb) v(xdut.x2.q) v(xdut.x2.qb) v(xdut.x3.q) v(xdut.x3.qb) v(xdut.vc0)
 run
 
 * early split of cell 0, while the pair resolves

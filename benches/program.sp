@@ -9,13 +9,21 @@ Vvssp vssp_pin 0 0
 Rvssp vssp vssp_pin 2
 Vrb rb 0 5
 
-* group wiring estimates, inside each group
-RGVA vdd vdd_a 1
-RGSA vssp_a vssp 1
-RGVB vdd vdd_b 1
-RGSB vssp_b vssp 1
-RGVD vdd vdd_d 1
-RGSD vssp_d vssp 1
+* group wiring from the drawn group
+* The extracted group has capacitance only, so its metal and cuts are put back here. Sheet and cut
+* resistances are the RESISTANCE figures of sky130_fd_sc_hd__nom.tlef: met1 and met2 0.125 ohm/sq,
+* met3 and met4 0.047 ohm/sq, mcon 9.3, via 4.5, via2 and via3 3.41 ohm a cut. The licon contacts
+* to diffusion are left to the transistor models.
+* VDD: band met3 and met4 6 um high, about 16.5 um mean run at 0.0235 ohm/sq (0.065), six source straps
+* 2.6 um wide (0.012), 330 via2 (0.010), 1,250 via1 and 1,090 mcon on 11 source stripes (0.012).
+* VSSP: met4 band 17.1 um high, about 16.5 um mean run (0.045), and each cell's 104 mcon, 120 via1,
+* 32 via2 and 56 via3 on its MPROG sources (0.29), shared by the four cells (0.073).
+RGVA vdd vdd_a 0.10
+RGSA vssp_a vssp 0.12
+RGVB vdd vdd_b 0.10
+RGSB vssp_b vssp 0.12
+RGVD vdd vdd_d 0.10
+RGSD vssp_d vssp 0.12
 
 * row 0 powered from the start, row 1 unpowered
 Vpwsb0 pwsb0 0 0
@@ -58,12 +66,18 @@ XA vdd_a 0 vssp_a pwsb0 wl bl0 bl1 bl2 bl3 inla inla inla inla hdrba puba hta fb
 XB vdd_b 0 vssp_b pwsb0 wl bl4 bl5 bl6 bl7 inbh inlb inlb inlb hdrbb pubb htb fbb0 fbb1 fbb2 fbb3 awakey_group
 XD vdd_d 0 vssp_d pwsb1 wl bl0 bl1 bl2 bl3 inla inla inla inla hdrbd pubd htd fbd0 fbd1 fbd2 fbd3 awakey_group
 
-* fuses with their wiring estimates and current sense
+* fuses with their wiring from the drawn group and current sense
+* FT: 91 via2 under the FT pad (0.037), its 2.8 um met2 fed along 5.3 um (0.079), up to 18 um of the
+* 6 um HT strap on met3 and met4 (0.071), and the header drains' 300 via2, 1,140 via1, 990 mcon and
+* drain straps (0.034), taken four times because the four fuses share them (0.136).
+* FB: the 2.6 um met2 pad fed along 3.5 um (0.056), 54 via2 into the met3 plate (0.063), four 1 um
+* met3 strap arms (0.028), 24 via2 into the MPROG drains (0.142), then 90 via1 and 78 mcon on the
+* six drain stripes (0.17).
 .subckt fusewire ht fb rb
-RFT ht n1 1.25
+RFT ht n1 0.32
 VSENSE n1 n2 0
 XF n2 n3 rb awakey_fuse
-RFB n3 fb 1.5
+RFB n3 fb 0.46
 .ends fusewire
 XFA0 hta fba0 rb fusewire
 XFA1 hta fba1 rb fusewire

@@ -38,10 +38,4 @@ XMREADB FB WL BL VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=
 
 * met2 fuse neck, opened in benches and replaced by the fuse model
 RFUSE FT FB sky130_fd_pr__res_generic_m2 w=0.14 l=1.4
-
-* wire estimates
-CQ Q VSS 0.3f
-CQB QB VSS 0.3f
-CDA DA VSS 1f
-CFB FB VSS 4f
 .ends awakey_cell

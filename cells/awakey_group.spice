@@ -13,9 +13,4 @@ XMHDR HT HDRB VDD VDD sky130_fd_pr__pfet_01v8 w=700 l=0.15 nf=20 ad=101.5 as=116
 
 * state-read pull-up
 XMPU HT PUB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 80 uA at ss_cold, under 250 uA at ff_hot
-
-* wire estimates
-CHT HT VSS 12f
-CWL WL VSS 8f
-CPWSB PWSB VSS 6f
 .ends awakey_group

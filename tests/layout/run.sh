@@ -1,0 +1,60 @@
+#!/usr/bin/env bash
+# Check the header group layout scripts
+set -u
+cd "$(dirname "$0")/../.."
+python=${PYTHON_EXE:-python3}
+work=$(mktemp -d)
+trap 'rm -rf "$work"' EXIT
+pass=0; fail=0
+result() {
+    if [ "$1" -eq 0 ]; then echo "ok   $2"; pass=$((pass+1)); else echo "FAIL $2"; fail=$((fail+1)); fi
+}
+refuses() {
+    "$@" > "$work/refused.log" 2>&1 && return 1 || return 0
+}
+
+# Draw the group
+echo "drawing the group"
+"$python" layout/awakey_group.py "$work/awakey_group.gds"
+result $? "layout/awakey_group.py writes the group"
+
+# Check its structure and its Q and QB wiring
+echo "checking the drawn group"
+"$python" tests/layout/test_group.py "$work/awakey_group.gds" cells/awakey_group.spice
+result $? "ports, fuse necks, pairs and symmetry"
+"$python" tests/layout/test_check_symmetry.py
+result $? "wiring check on known cases"
+"$python" tests/layout/check_symmetry.py "$work/awakey_group.gds"
+result $? "Q and QB wiring equal in every cell"
+
+# Check that the planted QB wire is seen
+echo "drawing the group with the planted QB wire"
+mkdir -p "$work/fault/layout"
+cp layout/awakey_group.py "$work/fault/layout/"
+(cd "$work/fault" && patch -s -p1 < "$OLDPWD/tests/faults/layout_qb_wire.patch")
+result $? "fault patch applies"
+"$python" "$work/fault/layout/awakey_group.py" "$work/fault.gds" > /dev/null
+result $? "faulted group drawn"
+refuses "$python" tests/layout/check_symmetry.py "$work/fault.gds"
+result $? "longer QB wire refused"
+tail -1 "$work/refused.log"
+
+# Plot the group
+echo "plotting the group"
+"$python" layout/plot_group.py "$work/awakey_group.gds" "$work/group.png"
+result $? "picture written under 150 kB"
+
+# Check broken inputs
+echo "checking broken inputs"
+refuses "$python" layout/plot_group.py "$work/missing.gds" "$work/missing.png"
+result $? "plot refuses a missing layout"
+echo "not a stream" > "$work/garbled.gds"
+refuses "$python" tests/layout/test_group.py "$work/garbled.gds" cells/awakey_group.spice
+result $? "structure check refuses a garbled layout"
+refuses "$python" tests/layout/test_group.py "$work/awakey_group.gds" "$work/missing.spice"
+result $? "structure check refuses a missing schematic"
+refuses "$python" tests/layout/check_symmetry.py "$work/garbled.gds"
+result $? "wiring check refuses a garbled layout"
+
+echo "$pass passed, $fail failed"
+[ "$fail" -eq 0 ]
