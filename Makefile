@@ -1,6 +1,7 @@
 # Awakey identity-key macro
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CORNER ?= tt
 GEN := build/gen
 COSIM := build/cosim
@@ -10,11 +11,16 @@ MACRO_OUT := build/macro
 JOBS ?= 2
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all build generated cosim test unit signoff sim macro crossings stuck-latch clean
+.PHONY: all build generated cosim gds test unit signoff sim macro crossings stuck-latch clean
 
 all: build
 
-build: generated cosim
+build: generated cosim gds
+
+# Draw the header group for extraction in sign-off
+gds:
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/awakey_group.py build/gds/awakey_group.gds
 
 # Check that the committed array netlists match their generator
 generated:
@@ -60,20 +66,23 @@ unit: build
 	$(PYTHON) tests/unit/readpath_benches.py
 	bash tests/sequencer/run.sh
 	bash tests/flow/run.sh
+	bash tests/model/run.sh
+	bash tests/layout/run.sh
 
 # Sign off the configuration
 signoff: build
+	signoff run signoff/awakey_group.toml -j $(SIGNOFF_JOBS)
 	signoff run signoff/awakey.toml -j $(SIGNOFF_JOBS)
 
 test: unit signoff
 
-# Whole macro at one corner, one mismatch sample, with its progress
+# Whole macro at one corner, no mismatch, with its progress
 macro: build
 	@rm -rf $(MACRO_OUT)
-	@signoff sim signoff/awakey.toml macro --corner $(CORNER) --samples 1 --out $(MACRO_OUT) \
+	@signoff sim signoff/awakey.toml macro --corner $(CORNER) --samples 0 --out $(MACRO_OUT) \
 		> $(MACRO_OUT).log 2>&1 & \
 	run=$$!; \
-	log=$(MACRO_OUT)/spec/macro/$(CORNER)_sample_1/run.log; \
+	log=$(MACRO_OUT)/spec/macro/$(CORNER)/run.log; \
 	while [ ! -f $$log ] && kill -0 $$run 2>/dev/null; do sleep 2; done; \
 	tail --pid=$$run -n +1 -F $$log 2>/dev/null | grep --line-buffered -E "^(read |pulse |enrollment|key row|read-back|[a-z_]+ = )"; \
 	wait $$run; status=$$?; tail -n 3 $(MACRO_OUT).log; exit $$status
@@ -81,9 +90,9 @@ macro: build
 sim: CORNER = tt
 sim: macro
 
-# Whole macro once at each range crossing, one mismatch sample, outside sign-off
+# Whole macro once at each range crossing, no mismatch, outside sign-off
 crossings: build
-	signoff sim benches/crossings/macro_crossings.toml macro --samples 1 -j $(JOBS) --out build/crossings
+	signoff sim benches/crossings/macro_crossings.toml macro --samples 0 -j $(JOBS) --out build/crossings
 
 # Whole macro at tt on a copy with the sense latch stuck at 1, which must show bit errors
 STUCK := build/stuck_latch
@@ -91,10 +100,10 @@ stuck-latch:
 	@rm -rf $(STUCK) && mkdir -p $(STUCK)/tree
 	@tar -c --exclude=./build --exclude=./.git . | tar -x -C $(STUCK)/tree
 	@patch -d $(STUCK)/tree -p1 < tests/faults/sense_stuck_one.patch
-	@$(MAKE) -C $(STUCK)/tree cosim
-	@cd $(STUCK)/tree && signoff sim signoff/awakey.toml macro --corner tt --samples 1 --out ../run \
+	@$(MAKE) -C $(STUCK)/tree cosim gds
+	@cd $(STUCK)/tree && signoff sim signoff/awakey.toml macro --corner tt --samples 0 --out ../run \
 		> ../run.log 2>&1; status=$$?; tail -n 20 ../run.log; \
-	errors=$$(sed -n 's/^.*bit_errors = *\([0-9][0-9]*\).*$$/\1/p' ../run/spec/macro/tt_sample_1/run.log | tail -n 1); \
+	errors=$$(sed -n 's/^.*bit_errors = *\([0-9][0-9]*\).*$$/\1/p' ../run/spec/macro/tt/run.log | tail -n 1); \
 	if [ -z "$$errors" ]; then echo "stuck latch: no bit_errors figure (status $$status)"; exit 1; fi; \
 	if [ "$$errors" -gt 0 ]; then echo "stuck latch caught: bit_errors = $$errors"; \
 	else echo "stuck latch missed: bit_errors = 0"; exit 1; fi

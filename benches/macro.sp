@@ -22,23 +22,54 @@ ACLK cntl d_clk clock
 .model sign_bridge adc_bridge in_low=-0.1 in_high=0.1 rise_delay=10p fall_delay=10p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p
 
-* state of each simulated cell, Q above QB, for the expected key
-BSTATE0 state0 0 V=V(xarray.xg_7_0.x0.q)-V(xarray.xg_7_0.x0.qb)
-BSTATE1 state1 0 V=V(xarray.xg_7_0.x1.q)-V(xarray.xg_7_0.x1.qb)
-BSTATE2 state2 0 V=V(xarray.xg_7_0.x2.q)-V(xarray.xg_7_0.x2.qb)
-BSTATE3 state3 0 V=V(xarray.xg_7_0.x3.q)-V(xarray.xg_7_0.x3.qb)
-BSTATE4 state4 0 V=V(xarray.xg_7_1.x0.q)-V(xarray.xg_7_1.x0.qb)
-BSTATE5 state5 0 V=V(xarray.xg_7_1.x1.q)-V(xarray.xg_7_1.x1.qb)
-BSTATE6 state6 0 V=V(xarray.xg_7_1.x2.q)-V(xarray.xg_7_1.x2.qb)
-BSTATE7 state7 0 V=V(xarray.xg_7_1.x3.q)-V(xarray.xg_7_1.x3.qb)
-BSTATE8 state8 0 V=V(xarray.xg_7_2.x0.q)-V(xarray.xg_7_2.x0.qb)
-BSTATE9 state9 0 V=V(xarray.xg_7_2.x1.q)-V(xarray.xg_7_2.x1.qb)
-BSTATE10 state10 0 V=V(xarray.xg_7_2.x2.q)-V(xarray.xg_7_2.x2.qb)
-BSTATE11 state11 0 V=V(xarray.xg_7_2.x3.q)-V(xarray.xg_7_2.x3.qb)
-BSTATE12 state12 0 V=V(xarray.xg_7_3.x0.q)-V(xarray.xg_7_3.x0.qb)
-BSTATE13 state13 0 V=V(xarray.xg_7_3.x1.q)-V(xarray.xg_7_3.x1.qb)
-BSTATE14 state14 0 V=V(xarray.xg_7_3.x2.q)-V(xarray.xg_7_3.x2.qb)
-BSTATE15 state15 0 V=V(xarray.xg_7_3.x3.q)-V(xarray.xg_7_3.x3.qb)
+* power-up noise, an estimate from .noise: ngspice's transient devices are silent, so a
+* near-balanced cell would power up the same way every time and a retry could never blow it.
+* Each simulated cell gets a current from QB into Q, a new Gaussian draw every 100 ns clock
+* period, repeated from the run's seed (trrandom). Sigma 42 nA: the pair's 1.45 mV .noise
+* estimate at tt (model bench) over the 34.4 mV that 1 uA into Q moves the flip point (the
+* offset bench with a DC current added, at tt; doc/macro_timing.md).
+INOISE0 xarray.xg_7_0.x0_qb xarray.xg_7_0.x0_q dc 0 trrandom(2 100n 0 42n 0)
+INOISE1 xarray.xg_7_0.x1_qb xarray.xg_7_0.x1_q dc 0 trrandom(2 100n 0 42n 0)
+INOISE2 xarray.xg_7_0.x2_qb xarray.xg_7_0.x2_q dc 0 trrandom(2 100n 0 42n 0)
+INOISE3 xarray.xg_7_0.x3_qb xarray.xg_7_0.x3_q dc 0 trrandom(2 100n 0 42n 0)
+INOISE4 xarray.xg_7_1.x0_qb xarray.xg_7_1.x0_q dc 0 trrandom(2 100n 0 42n 0)
+INOISE5 xarray.xg_7_1.x1_qb xarray.xg_7_1.x1_q dc 0 trrandom(2 100n 0 42n 0)
+INOISE6 xarray.xg_7_1.x2_qb xarray.xg_7_1.x2_q dc 0 trrandom(2 100n 0 42n 0)
+INOISE7 xarray.xg_7_1.x3_qb xarray.xg_7_1.x3_q dc 0 trrandom(2 100n 0 42n 0)
+INOISE8 xarray.xg_7_2.x0_qb xarray.xg_7_2.x0_q dc 0 trrandom(2 100n 0 42n 0)
+INOISE9 xarray.xg_7_2.x1_qb xarray.xg_7_2.x1_q dc 0 trrandom(2 100n 0 42n 0)
+INOISE10 xarray.xg_7_2.x2_qb xarray.xg_7_2.x2_q dc 0 trrandom(2 100n 0 42n 0)
+INOISE11 xarray.xg_7_2.x3_qb xarray.xg_7_2.x3_q dc 0 trrandom(2 100n 0 42n 0)
+INOISE12 xarray.xg_7_3.x0_qb xarray.xg_7_3.x0_q dc 0 trrandom(2 100n 0 42n 0)
+INOISE13 xarray.xg_7_3.x1_qb xarray.xg_7_3.x1_q dc 0 trrandom(2 100n 0 42n 0)
+INOISE14 xarray.xg_7_3.x2_qb xarray.xg_7_3.x2_q dc 0 trrandom(2 100n 0 42n 0)
+INOISE15 xarray.xg_7_3.x3_qb xarray.xg_7_3.x3_q dc 0 trrandom(2 100n 0 42n 0)
+INOISE16 xarray.xc_0.qb xarray.xc_0.q dc 0 trrandom(2 100n 0 42n 0)
+INOISE17 xarray.xc_1.qb xarray.xc_1.q dc 0 trrandom(2 100n 0 42n 0)
+INOISE18 xarray.xc_2.qb xarray.xc_2.q dc 0 trrandom(2 100n 0 42n 0)
+INOISE19 xarray.xc_3.qb xarray.xc_3.q dc 0 trrandom(2 100n 0 42n 0)
+INOISE20 xarray.xc_4.qb xarray.xc_4.q dc 0 trrandom(2 100n 0 42n 0)
+INOISE21 xarray.xc_5.qb xarray.xc_5.q dc 0 trrandom(2 100n 0 42n 0)
+INOISE22 xarray.xc_6.qb xarray.xc_6.q dc 0 trrandom(2 100n 0 42n 0)
+
+* state of each simulated cell, Q above QB, for the expected key; the header groups are their
+* extracted layout, whose inner nets are named x0_q, and the column's cells their schematic
+BSTATE0 state0 0 V=V(xarray.xg_7_0.x0_q)-V(xarray.xg_7_0.x0_qb)
+BSTATE1 state1 0 V=V(xarray.xg_7_0.x1_q)-V(xarray.xg_7_0.x1_qb)
+BSTATE2 state2 0 V=V(xarray.xg_7_0.x2_q)-V(xarray.xg_7_0.x2_qb)
+BSTATE3 state3 0 V=V(xarray.xg_7_0.x3_q)-V(xarray.xg_7_0.x3_qb)
+BSTATE4 state4 0 V=V(xarray.xg_7_1.x0_q)-V(xarray.xg_7_1.x0_qb)
+BSTATE5 state5 0 V=V(xarray.xg_7_1.x1_q)-V(xarray.xg_7_1.x1_qb)
+BSTATE6 state6 0 V=V(xarray.xg_7_1.x2_q)-V(xarray.xg_7_1.x2_qb)
+BSTATE7 state7 0 V=V(xarray.xg_7_1.x3_q)-V(xarray.xg_7_1.x3_qb)
+BSTATE8 state8 0 V=V(xarray.xg_7_2.x0_q)-V(xarray.xg_7_2.x0_qb)
+BSTATE9 state9 0 V=V(xarray.xg_7_2.x1_q)-V(xarray.xg_7_2.x1_qb)
+BSTATE10 state10 0 V=V(xarray.xg_7_2.x2_q)-V(xarray.xg_7_2.x2_qb)
+BSTATE11 state11 0 V=V(xarray.xg_7_2.x3_q)-V(xarray.xg_7_2.x3_qb)
+BSTATE12 state12 0 V=V(xarray.xg_7_3.x0_q)-V(xarray.xg_7_3.x0_qb)
+BSTATE13 state13 0 V=V(xarray.xg_7_3.x1_q)-V(xarray.xg_7_3.x1_qb)
+BSTATE14 state14 0 V=V(xarray.xg_7_3.x2_q)-V(xarray.xg_7_3.x2_qb)
+BSTATE15 state15 0 V=V(xarray.xg_7_3.x3_q)-V(xarray.xg_7_3.x3_qb)
 BSTATE16 state16 0 V=V(xarray.xc_0.q)-V(xarray.xc_0.qb)
 BSTATE17 state17 0 V=V(xarray.xc_1.q)-V(xarray.xc_1.qb)
 BSTATE18 state18 0 V=V(xarray.xc_2.q)-V(xarray.xc_2.qb)

@@ -60,7 +60,9 @@ First review
    * - The drawn group had no DRC or LVS verdict in a configuration of kind models.
      - Serious
      - The drawn group gets its own configuration of kind analog.
-     - Not built yet (pending).
+     - ``signoff/awakey_group.toml``: DRC (KLayout and Magic), LVS, extraction and
+       ``systematic_offset`` on the extracted group at every corner, with the planted
+       layout fault ``tests/faults/layout_qb_wire.patch``.
    * - A bit that powered up 0 three times in five powers up 1 again at a program
        attempt with a chance of about 0.4.
      - Minor
@@ -110,9 +112,9 @@ Second review
      - Bench ``readpath``, row ``margin_read_blown`` at every corner.
    * - The 8 mA row ignores the group's own wiring resistance.
      - Serious
-     - The program bench adds 1.25 ohm at FT and 1.5 ohm at FB of each fuse and
-       1 ohm in the group's VDD and VSSP, besides 2 ohm of array wiring on each. The
-       values are estimates until the group is drawn.
+     - The program bench adds the group's wiring taken from the drawn group (0.32 ohm
+       at FT and 0.46 ohm at FB of each fuse, 0.10 ohm of VDD and 0.12 ohm of VSSP a
+       group), besides 2 ohm of array wiring on each, and runs on the extracted group.
      - Bench ``program``, row ``fuse_current_selected``.
    * - A row whose 16 majorities are all 1 has no blown fuse, so a second ENROLL
        re-enrolls it and can change the key.
@@ -160,8 +162,10 @@ macro bench at tt.
    * - The offset and power-up benches release the pair on an ideal 1 ns PWSB
        edge, where the decoder's own edge takes tens of nanoseconds.
      - Minor
-     - PWSB to come from the decoder's driver at each corner.
-     - Not done yet (pending).
+     - The offset and power-up benches take PWSB from the decoder's own driver,
+       loaded by the rest of the row, at each corner.
+     - Benches ``offset`` (which prints the PWSB edge it used) and ``powerup``, on the
+       extracted group; ``signoff/awakey_group.toml`` too.
    * - A new die could ship unenrolled after one wrong guard read, with ERRORS 0
        and an all-ones key.
      - Minor
@@ -174,7 +178,9 @@ macro bench at tt.
        is sized for its peak.
      - Run ``signoff sim signoff/awakey.toml program --corner ff_hot --at
        temp=-20`` outside CI (schematic): 20.3 mA a fuse and 81.2 mA a group
-       (Corner crossings). The group's metal widths follow the drawn group.
+       (Corner crossings). The drawn group's metal is sized for 23.3 mA a fuse and
+       93.3 mA a group, each width with its current beside it in
+       ``layout/awakey_group.py`` (Header group layout, Program current).
    * - The datasheet gave VSSP at 1.8 V and said that the whole-macro figure was
        not measured.
      - Minor

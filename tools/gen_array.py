@@ -126,7 +126,10 @@ def critical():
         lines.append(f"XC_{row} VDD VC_{row} VSS VSSP PWSB{row} WL{row} BL{critical_column} "
                      f"IN_LOW{critical_column} VDD HT_{row}_{CRITICAL_GROUP} "
                      f"FB_{row}_{CRITICAL_GROUP}_3 awakey_cell")
-        lines.append(f"CHT_{row} HT_{row}_{CRITICAL_GROUP} VSS 12f")
+        # wire of the drawn group, from its extraction at tt: the HT strap and the cell's FB;
+        # the cell's own Q, QB and DA wires (1.6, 1.6 and 9.5 fF there) are inner nets, not loaded here
+        lines.append(f"CHT_{row} HT_{row}_{CRITICAL_GROUP} VSS 270f")
+        lines.append(f"CFB_{row} FB_{row}_{CRITICAL_GROUP}_3 VSS 33f")
     lines.append("")
     lines.append("* cells that are not simulated")
     for row in range(ROWS):

@@ -42,7 +42,7 @@ You program a die once, at wafer test, with the enrollment sequencer awakey_enro
 3. Raise ENROLL for one cycle. BUSY rises.
 4. The sequencer first fuse-reads all eight rows. If any fuse reads blown, it programs nothing, sets SKIPPED[r] for each row that holds a blown fuse and finishes. A die that was enrolled before therefore keeps its key.
 5. Otherwise, for each row it powers the row up five times and takes the bitwise majority of the state reads. It then programs the bits whose majority is 0, group by group, for 2 us each, and only those bits that read 0 at that power-up. A margin read with half of each keeper off verifies the row, and a bit still intact gets another attempt, up to eight power-ups.
-6. When ENROLL_DONE rises, read ERRORS[7:0] and SKIPPED[7:0]. ERRORS counts the bits whose margin read disagrees with the enrolled majority. Reject a die with ERRORS above zero. On the first enrollment of a die, also reject it if SKIPPED is not zero: a new die holds no blown fuse, so a skipped row means that a guard read failed and that nothing was programmed.
+6. When ENROLL_DONE rises, read ERRORS[7:0] and SKIPPED[7:0]. ERRORS counts the bits whose margin read disagrees with the enrolled majority. Reject a die with ERRORS above zero. On the first enrollment of a die, also reject it if SKIPPED is not zero: a new die holds no blown fuse, so a skipped row means that a guard read failed and that nothing was programmed. An enrollment cut short by RST_N or a supply loss cannot be finished, because the next ENROLL sees the fuses already blown and programs nothing, so reject that die as well.
 7. Read the key back through KEY_RE and KEY_A and store it in the test record.
 
 A row whose 16 majorities are all 1 holds no blown fuse after enrollment. It happens on about one die in 8000 at a ones fraction of 0.5, and step 4 still protects that key as long as any other fuse of the macro is blown. A die whose 128 majorities are all 1 cannot be told from a new die.

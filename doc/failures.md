@@ -40,3 +40,12 @@ On this machine a read of the critical-row netlist cost 15 to 18 s of CPU, of wh
 
 ## Header driver loads of the critical netlist
 The lumped gates that stand for the header drivers that are not simulated were 4/2.5 um on every input, so RSEL carried too little load and GSEL and HDREN too much, and PUEN half its load. They are now taken from awakey_header_driver: 5/3.5 um on RSEL, 3/1.5 um on GSEL and HDREN, and 2/2 um on PUEN for each driver.
+
+## A near-balanced cell could never be blown
+In the macro bench at tt with the first mismatch sample, the only simulated cell of row 4 powered up 1, 0, 0, 0, 1, so its majority was 0, and then read 1 at every one of the eight program attempts. The sequencer pulses only bits that read 0 at that power-up, so the fuse was never blown and ERRORS counted it. ngspice's devices are silent in a transient run, so a cell within a fraction of a millivolt of balance powers up by the history of its nodes and the placement of the time steps, not at random as in silicon. The macro bench now adds a current from QB into Q of every simulated cell, a new Gaussian draw every 100 ns clock period from the run's seed, sized to the pair's power-up noise estimated from .noise (1.45 mV, 42 nA), so that each attempt of a near-balanced cell is a fresh draw.
+
+## Extracted group in the benches
+With the group drawn, signoff puts its extracted netlist in place of the schematic in every bench. The macro bench's current sources and state probes named inner nets of the groups as x0.q, which are not nets of the flat extraction, so they made new floating nodes and the operating point failed. The probes of the row's groups now use the extracted names (x0_q), while the column's single cells keep the schematic names.
+
+## Ten macro runs ran the machine out of memory
+Each macro run holds about 1.6 GB, mostly the kit's models. Ten of them next to seven short benches filled the 24 GB of the machine, and the kernel killed one run. Run at most about twelve simulations at once on this machine, and give a short bench's signoff sim -j 1 while the macro runs.

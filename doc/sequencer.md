@@ -19,7 +19,7 @@ The enrollment sequencer awakey_enroll (rtl/awakey_enroll.sv) burns each cell's 
 
 ## Operation
 
-An enrollment starts with a guard pass that fuse-reads all 32 words. If any bit reads blown, the row is flagged on SKIPPED and no row is enrolled, so a second ENROLL can never change a key. Otherwise each row is enrolled in turn as follows:
+An enrollment starts with a guard pass that fuse-reads all 32 words. If any bit reads blown, the row is flagged on SKIPPED and no row is enrolled, so a second ENROLL can never change a key. The architecture leaves only the rows that hold a blown fuse alone. The sequencer enrolls no row at all once any fuse is blown, because a row whose 16 majorities were all 1 holds no blown fuse and would otherwise be enrolled again with a new key. Otherwise each row is enrolled in turn as follows:
 
 1. The row is powered up five times with the pull-ups on. After each power-up the four words are state-read and the ones of every bit are counted.
 2. A bit with fewer than three ones is to be blown. The first program attempt keeps the row powered from its fifth power-up and uses that power-up's state reads.
@@ -40,7 +40,7 @@ The timing counts are parameters of the module.
 
 The intervals scale with the clock period, so you must not run the sequencer above 10 MHz. A whole enrollment of a random die takes about 1,800 to 2,500 clocks (180 to 250 us at 10 MHz) in the testbench below.
 
-A first enrollment must end with SKIPPED at zero. A nonzero SKIPPED on a new die means that a guard read returned a wrong 0, and the die must be rejected because nothing was programmed.
+An enrollment cut short by RST_N cannot be finished later: the next ENROLL finds the fuses that were already blown and programs nothing, so such a die must be rejected. A first enrollment must end with SKIPPED at zero. A nonzero SKIPPED on a new die means that a guard read returned a wrong 0, and the die must be rejected because nothing was programmed.
 
 ## Testbench
 
