@@ -11,7 +11,7 @@ MACRO_OUT := build/macro
 JOBS ?= 2
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all build generated cosim gds test unit signoff sim macro crossings stuck-latch clean
+.PHONY: all build generated cosim gds test unit signoff sim macro crossings stuck-latch plots clean
 
 all: build
 
@@ -68,6 +68,7 @@ unit: build
 	bash tests/flow/run.sh
 	bash tests/model/run.sh
 	bash tests/layout/run.sh
+	bash tests/plots/run.sh
 
 # Sign off the configuration
 signoff: build
@@ -107,6 +108,10 @@ stuck-latch:
 	if [ -z "$$errors" ]; then echo "stuck latch: no bit_errors figure (status $$status)"; exit 1; fi; \
 	if [ "$$errors" -gt 0 ]; then echo "stuck latch caught: bit_errors = $$errors"; \
 	else echo "stuck latch missed: bit_errors = 0"; exit 1; fi
+
+# Datasheet plots from the read path, program and model benches
+plots: build
+	bash doc/plots/run.sh
 
 clean:
 	rm -rf build

@@ -106,6 +106,7 @@ save i(v.xfb0.vsense) i(v.xfb1.vsense) i(v.xfb2.vsense) i(v.xfb3.vsense)
 save i(v.xfd0.vsense) i(v.xfd1.vsense) i(v.xfd2.vsense) i(v.xfd3.vsense)
 save v(xfa0.xf.s) v(xfb1.xf.s) v(xfb3.xf.s) v(xfb0.xf.s) v(xfb2.xf.s) v(hta) v(htb)
 run
+wrdata program_current.dat i(v.xfa0.vsense) i(v.xfa1.vsense) i(v.xfa2.vsense) i(v.xfa3.vsense) i(v.xfb0.vsense) i(v.xfb1.vsense) i(v.xfb2.vsense) i(v.xfb3.vsense) i(v.xfd0.vsense) i(v.xfd1.vsense) i(v.xfd2.vsense) i(v.xfd3.vsense)
 
 * selected current in group a before the first blow
 meas tran ia0 min i(v.xfa0.vsense) from=400n to=1.0u

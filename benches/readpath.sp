@@ -56,8 +56,9 @@ XF_7_3_3 ht_7_3 fb_7_3_3 rb3 awakey_fuse
 .tran 0.1n 41.6n 0 5n
 .control
 set num_threads=1
-save vdd re sae vref dout0 dout1 dout2 dout3 bl2 bl6 bl10 bl14 bl3 bl7 bl11 bl15
+save vdd re wl7 sae vref dout0 dout1 dout2 dout3 bl2 bl6 bl10 bl14 bl3 bl7 bl11 bl15
 run
+wrdata readpath_wave.dat v(re) v(wl7) v(bl2) v(bl6) v(vref) v(sae) v(dout0) v(dout1)
 
 * set the decision levels and name each case, read by read and group by group
 let half = v(vdd)[0]/2
