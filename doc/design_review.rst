@@ -22,15 +22,15 @@ First review
      - Serious
      - A read word is bit p of all four groups. A state read drives IN_LOW low in
        column p of each group only.
-     - Bench ``stateread`` (row ``stateread_mixed_group``, every corner). The macro
-       bench (``make macro``), which is not yet in CI.
+     - Bench ``stateread`` (row ``stateread_mixed_group``, every corner). Bench
+       ``macro`` at every corner, in CI.
    * - The 20 uA pull-up could not lift HT, four FB nodes and the bitline inside the
        self-timed window at ss_cold.
      - Serious
      - Pull-up of 0.84/0.15 um (80 to 250 uA over the corners), held on for the
        whole powered interval so that HT is at VDD before IN_LOW moves.
-     - Bench ``stateread`` at every corner. ``macro_bit_errors`` at ss_cold and
-       fs_cold is not yet run (pending).
+     - Bench ``stateread`` at every corner. ``macro_bit_errors`` met at ss_cold and
+       fs_cold with both mismatch samples (``doc/macro_timing.md``).
    * - Program order: IN_LOW low before the header turns on gives HT a 1.8 V step
        and 180 to 500 uA in each unselected fuse (pattern 0101, ff_hot).
      - Serious
@@ -55,8 +55,9 @@ First review
      - Serious
      - Counted budget of reads, power-ups and pulses, measured on a one-row
        enrollment.
-     - Recorded one-row run in ``doc/macro_timing.md``. The measured cost is far
-       over the 15-minute budget, so the macro bench is not yet in CI.
+     - Whole runs at every corner recorded in ``doc/macro_timing.md``: 44 to 50
+       minutes of CPU a run, over the budget, which stays in ``signoff/pending``.
+       The bench runs in CI all the same.
    * - The drawn group had no DRC or LVS verdict in a configuration of kind models.
      - Serious
      - The drawn group gets its own configuration of kind analog.
@@ -147,7 +148,8 @@ macro bench at tt.
        disagree with their cell, and the bench runs on fixed-seed mismatch samples.
      - Bench ``macro``, rows ``macro_typical`` and ``macro_bit_errors``. The stuck
        latch (``tests/faults/sense_stuck_one.patch``) is a recorded run, not a
-       fault entry, for the bench's cost (``doc/macro_timing.md``).
+       fault entry, for the bench's cost: ``make stuck-latch`` at tt gave 28 bit
+       errors and 65 state reads that disagreed with their cells.
    * - The read path rows came from ideal drivers and a fixed SAE at 8 ns, so a
        timer firing before the bitline settles would pass them.
      - Serious
@@ -201,4 +203,8 @@ macro bench at tt.
        decision fell inside one 130 to 250 ps time step. The macro bench restarts
        the time step as the timer's last stage and SAE rise.
      - Bench ``macro``: its figure ``bit_errors`` adds the sequencer's ERRORS to
-       the read-back errors, so ``macro_typical`` fails unless ERRORS is 0.
+       the read-back errors, so ``macro_typical`` fails unless ERRORS is 0. A second
+       cause came next: a cell within a fraction of a millivolt of balance powered
+       up the same way at every attempt in the noiseless transient and was never
+       blown. The bench now adds power-up noise sized from the .noise estimate
+       (Design failures). Every run at the five corners ended with ERRORS 0.

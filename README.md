@@ -31,32 +31,41 @@ The enrollment sequencer awakey_enroll (rtl/) drives the macro's pins at wafer t
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet) and was made by `signoff run signoff/awakey.toml` on this repository, except where the run says otherwise. Each row holds at the five corners (tt; ss_cold at 1.62 V and -20 C; ff_hot at 1.98 V and 85 C; sf_hot at 1.62 V and 85 C; fs_cold at 1.62 V and -20 C) unless its limit names one corner.
+The figures below come from sign-off runs on this repository. The header group is drawn (doc/layout.md), and signoff puts its extracted netlist, with wire capacitance and no wire resistance, in place of its schematic in every bench that uses it, the whole-macro bench too. Every other block is its schematic. The model rows come from the model, with parameters from the same block runs. Each row holds at the five corners (tt; ss_cold at 1.62 V and -20 C; ff_hot at 1.98 V and 85 C; sf_hot at 1.62 V and 85 C; fs_cold at 1.62 V and -20 C) unless its limit names one corner.
 
-| Row | Limit | Worst figure | Where | Source |
+| Row | Limit | Worst figure | Where | Source and run |
 |---|---|---|---|---|
-| Systematic power-up offset | at most 2 mV | 0.0008 mV (bisection resolution) | every corner | schematic, bench offset |
-| Fraction of ones, 200 mismatch power-ups | 0.40 to 0.60 | 0.464 | tt | schematic, bench powerup |
-| Current in each selected fuse | at least 8 mA | 11.1 mA | ss_cold | schematic, bench program |
-| Current in any fuse not to be blown | at most 50 uA | 17.9 uA | tt | schematic, bench program |
-| Supply current, reads at 10 MHz | at most 1 mA | 0.43 mA | tt | schematic, bench readpower (critical row and column) |
-| Whole macro, bit errors and read access | 0 errors, 15 ns | 0 errors, 5.92 ns (nominal devices, one run) | tt | schematic, benches/macro.sp run directly in ngspice outside sign-off, not in CI; see doc/macro_timing.md |
-| Model agreement, inter-chip Hamming distance | 15 %, 0.48 to 0.52 | not built | | pending |
-| Sequencer bench, reset test, flow slack and routing | 0, 0, 0 ns, 0 | not built as sign-off benches | | pending |
-| State reads of a group at 0 1 1 1 (own row) | 0 wrong words | 0 | every corner | schematic, bench stateread |
-| Margin read of 5 kohm and 3 kohm fuses (own rows) | reads 0 and 1 | 0 and 1 | every corner | schematic, bench readpath |
+| Systematic power-up offset | at most 2 mV | 0.185 mV | ff_hot | extracted group, bench offset, run A |
+| Systematic power-up offset, group configuration | at most 2 mV | 0.187 mV | ff_hot | extracted group, bench offset, run B |
+| Fraction of ones, 200 mismatch power-ups | 0.40 to 0.60 | 0.505 | tt | extracted group, bench powerup, run A |
+| Current in each selected fuse | at least 8 mA | 12.4 mA | ss_cold | extracted group with the drawing's wiring resistance, bench program, run A |
+| Current in any fuse not to be blown | at most 50 uA | 9.97 uA | ff_hot | as above, run A |
+| Supply current, reads at 10 MHz | at most 1 mA | 0.431 mA | tt | extracted group, bench readpower (critical row and column), run A |
+| Whole macro at tt, bit errors over both samples and both blown values | 0 | 0 | tt | extracted groups, bench macro, run C |
+| Whole macro, bit errors | 0 | 0, with ERRORS 0 | every corner, both samples | extracted groups, bench macro, run C |
+| Whole macro, read enable to latched data | at most 15 ns | 11.31 ns | ss_cold, sample 2 | extracted groups, bench macro, run C |
+| Model read access against the transistor read path | at most 15 % | 0.054 % | sf_hot | model and extracted group, bench model, run A |
+| Model fraction of ones over 100 dies (own row) | 0.40 to 0.60 | 0.503 | tt | model, bench keystats, run A |
+| Mean inter-chip Hamming distance over 100 dies (stretch) | 0.48 to 0.52 | 0.499 | tt | model, bench keystats, run A |
+| Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | RTL in Icarus, bench sequencer, run A |
+| Flow setup slack, hold slack, routing violations | at least 0 ns, 0 ns, at most 0 | 58.41 ns, 0.177 ns, 0 | slow and fast Liberty corners | routed sequencer, bench flow, run A |
+| State reads of a group at 0 1 1 1 (own row) | 0 wrong words | 0 | every corner, 5 samples | extracted group, bench stateread, run A |
+| Margin and field reads of 20 ohm, 3 kohm and 5 kohm fuses (own rows) | right bit | right bit | every corner, 10 samples | extracted group, bench readpath, run A |
+| Wrong select lines over 32 addresses through the pin buffers (own row) | 0 | 0 | every corner | schematic, bench decode, run A |
 
-The read path bench gives a field trip resistance of 1.6 to 2.1 kohm and a margin trip of 3.3 to 4.3 kohm over the corners, and the sense latch resolves 50 mV in 0.49 ns at tt and 0.92 ns at ss_cold (schematic, benches/unit/readpath_tb.sp and awakey_sense_tb.sp, run outside sign-off at each corner). doc/corner_crossings.md has the block benches at the range crossings. The timer fires SAE 5.0 ns after RE at tt and 9.1 ns at ss_cold, and raises DONE at 6.0 and 10.9 ns (schematic, benches/unit/awakey_timer_tb.sp, run outside sign-off).
+Run A is `signoff run` of signoff/awakey.toml without its macro bench, on 2026-12-24 with -j 7. Run B is `signoff run signoff/awakey_group.toml`, which ended SIGNOFF PASS with DRC, LVS and extraction. Run C is `signoff sim signoff/awakey.toml macro --corner CORNER -j 2` at each corner, the ten runs side by side (doc/macro_timing.md). CI repeats all three in `make test`. The planted faults were caught: in run A aliased decoder nodes fail address_decode and a majority threshold of two fails sequencer_bench, and in run B a longer QB wire in the drawing fails systematic_offset on the extracted group. The dropped dummy tri-state and the quarter-width MPROG must now be drawn into the group as well as the schematic, because the benches simulate the extracted group. Runs of single benches on patched copies show them caught: the dropped tri-state gives a systematic offset of 42.5 mV and a model fraction of ones of 0.89 at tt, and the quarter-width MPROG 4.86 mA in a selected fuse at ss_cold. CI runs every fault entry in full. A sense latch stuck at 1 is a recorded run of the macro bench (`make stuck-latch`, tt, nominal devices): it ended with 28 bit errors in the read-back and 65 state reads that disagreed with their cells, so the bench catches it.
+
+The whole-macro bench costs 44 to 50 minutes of CPU a run against its 20-minute budget, so that row stays in signoff/pending. The read path bench gives a field trip of 1.6 to 2.1 kohm and a margin trip of 3.3 to 4.3 kohm over the corners (schematic, earlier block runs), and doc/corner_crossings.md has the blocks at the range crossings. The datasheet (doc/datasheet.md) has the read waveforms, the fuse current and the offset distribution.
 
 signoff/pending lists every row not met yet and every part of the specification not built yet. CI prints it.
 
 ## Use
 
-The project needs `signoff`, the project's sign-off tool, on the PATH, with ngspice 45, Icarus Verilog and the SKY130 kit under $PDK_ROOT. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+The project needs `signoff`, the project's sign-off tool, on the PATH, with ngspice 45, Icarus Verilog, Verilator, OpenROAD with its flow scripts, the kit's Python with the klayout module ($PYTHON_EXE) and the SKY130 kit under $PDK_ROOT. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
-`make sim` runs the whole macro at the typical corner: the sequencer in ngspice's d_cosim enrolls the critical row and column on transistors, then reads the key back with blown fuses of 5 kohm and 1 Mohm. It prints the enrolled key, the read-back and the access time. One run takes about an hour of CPU (two samples run side by side), so it is not part of CI. `make macro CORNER=ss_cold` runs another corner.
+`make sim` runs the whole macro at the typical corner with nominal devices: the sequencer in ngspice's d_cosim enrolls the critical row and column on transistors, then reads the key back with blown fuses of 5 kohm and 1 Mohm. It shows each read as it runs, then prints the enrolled key, the read-back and the slowest access. A run takes about 45 minutes of CPU. `make macro CORNER=ss_cold` runs another corner.
 
-`make test` builds the generated netlists and the co-simulation, runs the project's own tests, and runs `signoff run signoff/awakey.toml`. CI (.ci/run) calls `make test` and prints signoff/pending.
+`make test` draws the group, builds the generated netlists and the co-simulation, runs the project's own tests, and runs `signoff run` on signoff/awakey_group.toml and signoff/awakey.toml. CI (.ci/run) calls `make test` and prints signoff/pending.
 
 ## Layout of the repository
 
@@ -64,8 +73,11 @@ The project needs `signoff`, the project's sign-off tool, on the PATH, with ngsp
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; awakey_array.spice is generated by tools/gen_array.py |
 | rtl/ | the enrollment sequencer and its d_cosim wrapper |
+| model/ | the timed real-number model of the macro (doc/model.md) |
+| layout/ | the klayout.db script that draws the header group, and its plot |
+| flow/ | the stock OpenROAD flow of the sequencer (doc/sequencer.md) |
 | benches/ | ngspice decks that signoff runs; benches/include has the fuse bench model, the pin buffers and the generated critical-row netlist |
 | benches/unit/ | block benches of the periphery and read path |
 | tools/ | the array generator and the macro bench's post-processing |
 | tests/ | the project's own tests, and tests/faults with the planted faults |
-| doc/ | datasheet, design review, design failures and the macro bench's timing |
+| doc/ | datasheet, layout, model, sequencer, design review, design failures and the macro bench's timing; doc/plots makes the datasheet's plots |

@@ -49,3 +49,6 @@ With the group drawn, signoff puts its extracted netlist in place of the schemat
 
 ## Ten macro runs ran the machine out of memory
 Each macro run holds about 1.6 GB, mostly the kit's models. Ten of them next to seven short benches filled the 24 GB of the machine, and the kernel killed one run. Run at most about twelve simulations at once on this machine, and give a short bench's signoff sim -j 1 while the macro runs.
+
+## Circuit faults no longer reached the benches
+Once the group was drawn, the dropped dummy tri-state and the quarter-width MPROG changed only cells/awakey_cell.spice, while every bench simulated the extracted group, so fuse_current_selected still passed with the fault in place. Both planted faults now change the drawing as well. The first quarter-width drawing left the program gates off DA, so no current flowed at all and the fault was caught for the wrong reason. The DA strap now reaches the narrower gate bar, and a selected fuse carries 4.86 mA at ss_cold.
