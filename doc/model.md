@@ -59,13 +59,13 @@ The word line reaches 90% wordline_ns after RE, the header node HT reaches 90% h
 
 ## Parameters
 
-A parameter file holds one `name = value` line for each parameter below. Lines that begin with # are comments. A missing file, an unknown name, a name given twice, a missing name or a line that is not a name and a number stops the simulation with $fatal. You give the file with the plusarg +awakey_params=FILE. Without it the model uses the typical values written in the source, which are those of the model bench at tt.
+A parameter file holds one `name = value` line for each parameter below. Lines that begin with # are comments. A missing file, an unknown name, a name given twice, a missing name or a line that is not a name and a number stops the simulation with $fatal. You give the file with the plusarg +awakey_params=FILE. Without it the model uses the typical values written in the source, which are those of the model bench at tt with the schematic group, before the group was drawn.
 
 | Parameter | Meaning | Source | tt |
 |---|---|---|---|
-| sigma_mv | Mismatch sigma of the pair's flip point | Bisection of 32 cells with the kit's mismatch | 32.80 |
-| systematic0_mv to systematic3_mv | Systematic offset of each group position | Bisection of the nominal group | 0.055, 0.055, 0.055, -0.055 |
-| noise_mv | Power-up noise sigma, an estimate | .noise of each half of the pair | 1.45 |
+| sigma_mv | Mismatch sigma of the pair's flip point | Bisection of 32 cells with the kit's mismatch | 32.56 |
+| systematic0_mv to systematic3_mv | Systematic offset of each group position | Bisection of the nominal extracted group | -0.006, 0.153, 0.128, 0.006 |
+| noise_mv | Power-up noise sigma, an estimate | .noise of each half of the pair | 1.48 |
 | discharge_ns | Least power-down that clears a cell | Specification of the sequencer | 200 |
 | sae_ns | RE to SAE | Timer | 4.955 |
 | latch_ns | SAE to DOUT, slower edge | Sense latch | 0.479 |
@@ -106,9 +106,13 @@ The bench shares no results with other benches and writes no cache. It takes abo
 
 | Corner | Model access (ns) | Transistor access (ns) | Error (%) | sigma (mV) | Field trip (ohm) | Margin trip (ohm) |
 |---|---|---|---|---|---|---|
-| tt | 5.916 | 5.914 | 0.034 | 32.8 | 1752 | 3785 |
+| tt | 5.915 | 5.915 | 0.005 | 32.6 | 1752 | 3785 |
+| ss_cold | 10.835 | 10.834 | 0.006 | 34.1 | 2034 | 4178 |
+| ff_hot | 3.742 | 3.743 | 0.019 | 34.6 | 1511 | 3371 |
+| sf_hot | 7.381 | 7.385 | 0.054 | 34.0 | 1821 | 3900 |
+| fs_cold | 7.336 | 7.337 | 0.007 | 30.7 | 1579 | 3687 |
 
-These figures come from the model and from schematic runs (`signoff sim` on the model bench, every corner, one thread each).
+These figures come from the model and from the block runs, with the header group extracted and the other blocks schematic (run A of the README, `signoff run` of signoff/awakey.toml without its macro bench). The model's access agrees so closely because its delays are measured on the same read path that it is compared with.
 
 ## Key statistics
 
@@ -117,14 +121,14 @@ The key statistics bench (benches/keystats/run.sh) runs the same block decks at 
 | Figure | Meaning | tt |
 |---|---|---|
 | keystats.ones_fraction | Ones at the first power-up, 12,800 cells | 0.503 |
-| keystats.hd_intra_noise_estimate | Fractional Hamming distance between two power-ups of a die, mean of 100 dies | 0.0195 |
+| keystats.hd_intra_noise_estimate | Fractional Hamming distance between two power-ups of a die, mean of 100 dies | 0.0206 |
 | keystats.hd_intra_hardened | The same between the two read-backs after hardening | 0 |
 | keystats.hd_inter_mean | Mean fractional Hamming distance between the hardened keys of two dies, 4,950 pairs | 0.499 |
 | keystats.enroll_errors | Read-back bits that differ from the state at programming | 0 |
 
 The intra-chip distance before hardening rests entirely on the .noise estimate of power-up noise, so treat it as an estimate. These figures come from the model, with parameters from schematic runs at tt.
 
-The specification's stretch row holds keystats.hd_inter_mean between 0.48 and 0.52. The model's own row model_ones_fraction holds keystats.ones_fraction between 0.40 and 0.60. With the dummy tri-state TB left out of the cell (the planted fault no_dummy_tristate.patch), the systematic offset becomes 84 mV at every position and the fraction of ones 0.995, so that row fails.
+The specification's stretch row holds keystats.hd_inter_mean between 0.48 and 0.52. The model's own row model_ones_fraction holds keystats.ones_fraction between 0.40 and 0.60. With the dummy tri-state TB left out of the cell and the drawn group (the planted fault no_dummy_tristate.patch), the extracted group's systematic offset becomes about 42 mV and the fraction of ones 0.89 at tt, so that row fails.
 
 ## Tests
 
@@ -142,4 +146,4 @@ tests/model/run.sh checks the model and the parameter script without any transis
 - The sense latch's own offset and kickback are left out of the trip resistances.
 - The state read has no timing of its own. It uses the field read's timing and trip resistance.
 - The program current is a fixed path resistance, not a simulation of the header and MPROG at the corner.
-- The systematic offsets at the nominal corners lie at the bisection's numerical floor, near 0.05 mV.
+- The mismatch sigma comes from 32 schematic cells, not from the extracted group, and is known only to about 20%.
