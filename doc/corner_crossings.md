@@ -12,7 +12,7 @@ Every block works at each crossing, and every read-path decision is right (intac
 
 ## Peak program current
 
-The program current is largest at ff, 1.98 V and -20 C, which no sign-off corner covers. The program bench was run there once outside CI (`signoff sim signoff/awakey.toml program --corner ff_hot --at temp=-20`, schematic). Each of the four fuses of a group carries 20.3 mA before it blows and the group 81.2 mA, against 17.8 mA and 71.1 mA at ff_hot. The largest current in a fuse not to be blown is 22.6 uA there. The drawn group's HT strap, header source and drain metal and VSSP metal are sized for 20 mA a fuse and 80 mA a group.
+The program current is largest at ff, 1.98 V and -20 C, which no sign-off corner covers. The program bench was run there once outside CI (`signoff sim signoff/awakey.toml program --corner ff_hot --at temp=-20`, schematic). Each of the four fuses of a group carries 20.3 mA before it blows and the group 81.2 mA, against 17.8 mA and 71.1 mA at ff_hot. The largest current in a fuse not to be blown is 22.6 uA there. The drawn group's HT strap, header source and drain metal and VSSP metal are sized for 23.3 mA a fuse and 93.3 mA a group, above these figures (Header group layout, Program current).
 
 ## Whole macro at the crossings
 

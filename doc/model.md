@@ -126,7 +126,7 @@ The key statistics bench (benches/keystats/run.sh) runs the same block decks at 
 | keystats.hd_inter_mean | Mean fractional Hamming distance between the hardened keys of two dies, 4,950 pairs | 0.499 |
 | keystats.enroll_errors | Read-back bits that differ from the state at programming | 0 |
 
-The intra-chip distance before hardening rests entirely on the .noise estimate of power-up noise, so treat it as an estimate. These figures come from the model, with parameters from schematic runs at tt.
+The intra-chip distance before hardening rests entirely on the .noise estimate of power-up noise, so treat it as an estimate. These figures come from the model, with parameters from block runs at tt on the extracted group and the schematic periphery (run A of the README).
 
 The specification's stretch row holds keystats.hd_inter_mean between 0.48 and 0.52. The model's own row model_ones_fraction holds keystats.ones_fraction between 0.40 and 0.60. With the dummy tri-state TB left out of the cell and the drawn group (the planted fault no_dummy_tristate.patch), the extracted group's systematic offset becomes about 42 mV and the fraction of ones 0.89 at tt, so that row fails.
 
@@ -146,4 +146,4 @@ tests/model/run.sh checks the model and the parameter script without any transis
 - The sense latch's own offset and kickback are left out of the trip resistances.
 - The state read has no timing of its own. It uses the field read's timing and trip resistance.
 - The program current is a fixed path resistance, not a simulation of the header and MPROG at the corner.
-- The mismatch sigma comes from 32 schematic cells, not from the extracted group, and is known only to about 20%.
+- The mismatch sigma comes from 32 schematic cells, not from the extracted group. With 32 cells its 95% range at tt is 26 to 43 mV.
