@@ -9,18 +9,30 @@ TESTER := $(COSIM)/awakey_macro_tester.so
 SHIM_SOURCE := $(abspath $(dir $(shell command -v ngspice))/../share/ngspice/scripts/src)
 MACRO_OUT := build/macro
 JOBS ?= 2
-SIGNOFF_JOBS ?= $(shell nproc)
+# Sign-off's simulations at once: four more than the cores, so that the ten macro runs and the
+# short benches keep every core busy instead of running in two waves, and no more than the
+# memory holds at 1.6 GB a macro run with 5 GB to spare (11 on 8 cores and 24 GB)
+SIGNOFF_JOBS ?= $(shell cores=$$(nproc); mem=$$(awk '/MemTotal/ {print int($$2 / 1024)}' /proc/meminfo); \
+	jobs=$$((cores + 4)); cap=$$(((mem - 5000) / 1600)); [ $$cap -lt $$jobs ] && jobs=$$cap; \
+	[ $$jobs -lt 1 ] && jobs=1; echo $$jobs)
 
-.PHONY: all build generated cosim gds test unit signoff sim macro crossings stuck-latch plots clean
+.PHONY: all build generated cosim gds pex test unit signoff sim macro crossings stuck-latch plots clean
 
 all: build
 
-build: generated cosim gds
+build: generated cosim gds pex
 
 # Draw the header group for extraction in sign-off
 gds:
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/awakey_group.py build/gds/awakey_group.gds
+
+# Magic's extraction of the drawn group (by signoff extract) with its parallel fingers merged
+# into one multi-finger device each, which the benches of signoff/awakey.toml simulate
+pex: gds
+	@mkdir -p build/pex
+	signoff extract signoff/awakey_group.toml awakey_group
+	$(PYTHON) tools/merge_fingers.py build/extracted/awakey_group.spice build/pex/awakey_group.spice
 
 # Check that the committed array netlists match their generator
 generated:
@@ -68,6 +80,7 @@ unit: build
 	bash tests/flow/run.sh
 	bash tests/model/run.sh
 	bash tests/layout/run.sh
+	$(PYTHON) -m unittest discover -s tests/pex -v
 	bash tests/plots/run.sh
 
 # Sign off the configuration

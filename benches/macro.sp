@@ -112,12 +112,19 @@ CDONE done 0 50f
 * At trtol 7 alone a latch could decide inside one 130 to 250 ps step and read a 5 kohm
 * fuse as intact in a margin read. Each bridge output change is a breakpoint, so the
 * decision is taken in 11 or more steps of at most 160 ps. The probes load no node.
+* A toggle flip-flop on each probe passes its rising edges only: restarts as the timer
+* and SAE fall back, with no decision to resolve, cost 7% of the time points.
 .model early_probe adc_bridge in_low={vdd/3} in_high={vdd/3} rise_delay=1p fall_delay=1p
 .model sae_probe adc_bridge in_low={vdd/6} in_high={vdd/6} rise_delay=1p fall_delay=1p
+.model rising_only d_tff clk_delay=1p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p
+.model one d_pullup load=1p
 .model step_dac dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p
 APROBE1 [xarray.xtimer.chain4] [d_early] early_probe
 APROBE2 [xarray.sae] [d_sense] sae_probe
-ASTEP [d_early d_sense] [step_early step_sense] step_dac
+AONE d_one one
+ATOGGLE1 d_one d_early null null t_early nt_early rising_only
+ATOGGLE2 d_one d_sense null null t_sense nt_sense rising_only
+ASTEP [t_early t_sense] [step_early step_sense] step_dac
 RSTEP1 step_early 0 1e6
 RSTEP2 step_sense 0 1e6
 

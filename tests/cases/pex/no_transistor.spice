@@ -1,0 +1,3 @@
+.subckt case A B
+C0 A B 1f
+.ends case

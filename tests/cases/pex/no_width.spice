@@ -1,0 +1,3 @@
+.subckt case A B
+X0 A B A A sky130_fd_pr__nfet_01v8 l=0.15
+.ends case
