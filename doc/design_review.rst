@@ -55,8 +55,9 @@ First review
      - Serious
      - Counted budget of reads, power-ups and pulses, measured on a one-row
        enrollment.
-     - Whole runs at every corner recorded in ``doc/macro_timing.md``: 44 to 50
-       minutes of CPU a run, over the budget, which stays in ``signoff/pending``.
+     - Whole runs at every corner recorded in ``doc/macro_timing.md``: 44 to 52
+       minutes of CPU a run in CI and 24 to 31 on a quiet machine, over the budget,
+       which stays in ``signoff/pending``.
        The bench runs in CI all the same.
    * - The drawn group had no DRC or LVS verdict in a configuration of kind models.
      - Serious

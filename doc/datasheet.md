@@ -96,4 +96,4 @@ The extracted group is not in this distribution. Its systematic offset is the of
 
 ## Results
 
-The figures and the runs that made them are in the table of results in the README. Every row of the specification is met at every corner except the whole-macro bench's CPU budget, which signoff/pending lists.
+The figures and the runs that made them are in the table of results in the README. Every row of the specification is met at every corner except two, which signoff/pending lists: the whole-macro bench's CPU budget, and its bit errors, 2 at sf_hot with mismatch sample 1 in the last CI run (the other nine runs 0, and ERRORS 0 in all).

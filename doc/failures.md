@@ -52,3 +52,6 @@ Each macro run holds about 1.6 GB, mostly the kit's models. Ten of them next to 
 
 ## Circuit faults no longer reached the benches
 Once the group was drawn, the dropped dummy tri-state and the quarter-width MPROG changed only cells/awakey_cell.spice, while every bench simulated the extracted group, so fuse_current_selected still passed with the fault in place. Both planted faults now change the drawing as well. The first quarter-width drawing left the program gates off DA, so no current flowed at all and the fault was caught for the wrong reason. The DA strap now reaches the narrower gate bar, and a selected fuse carries 4.86 mA at ss_cold.
+
+## A state read disagreed with its cell at sf_hot
+In CI on commit be524fe (the groups' fingers merged, which gives every cell another mismatch draw), the macro bench at sf_hot with mismatch sample 1 ended with 2 bit errors, the same bit in both read-backs, and ERRORS 0. Row 7 column 6 is a cell that powers up either way (its five sampling state reads gave 1 0 0 1 1). One of those state reads disagreed with the cell's own state as the bench tester sampled it at the end of the read, so the sequencer's majority was 1 and the fuse stayed intact, while the cell's own majority was 0. The other nine runs ended with 0 bit errors. The same deck, run with ngspice outside signoff and with eleven more nodes saved, took another path from read 36 on (a near-balanced cell of row 0 powered up the other way) and ended with 0 errors; in it column 6 swung fully, to 1.62 V either way, at every state read. The read that disagreed in CI was not traced, so the cause is not known: a state read that follows a cell that is still settling, or one that disturbs it, would both give this. The row stays in signoff/pending until the CI run is traced with the cell's nodes saved.

@@ -30,7 +30,7 @@ The program bench takes the group's wiring resistance from these shapes, with th
 
 ## Checks
 
-signoff/awakey_group.toml signs the group off as an analog block: the kit's KLayout DRC deck and Magic's full rules, LVS against cells/awakey_group.spice and cells/awakey_cell.spice, extraction with capacitance (no wire resistance), and the offset bench on the extracted group at all five corners. In signoff/awakey.toml the group is a drawn cell, so every bench that uses it, the whole-macro bench too, simulates the extracted group.
+signoff/awakey_group.toml signs the group off as an analog block: the kit's KLayout DRC deck and Magic's full rules, LVS against cells/awakey_group.spice and cells/awakey_cell.spice, extraction with capacitance (no wire resistance), and the offset bench on the extracted group at all five corners. In signoff/awakey.toml the group is a drawn cell, so every bench that uses it, the whole-macro bench too, simulates the extracted group. There it is Magic's extraction (`signoff extract`) with each transistor's parallel fingers merged into one multi-finger device, its widths and diffusion areas summed, and every capacitor kept (`make pex`, tools/merge_fingers.py, tested by tests/pex). signoff takes that netlist only if it matches the schematic. Magic gives 153 fingers, which become 74 devices, as many as the schematic has once the two halves of each MPROG and MREAD count as one. Against a device a finger it cut the CPU of a stretch of the whole-macro bench by a quarter, with DONE within 40 ps on every read (doc/macro_timing.md). signoff/awakey_group.toml simulates Magic's netlist as it is.
 
 The planted fault tests/faults/layout_qb_wire.patch routes QB of one cell up to met3 and round the cell while its Q stays on li. The extracted group then has a systematic offset, and systematic_offset fails. tests/layout/run.sh draws the group, checks its ports, fuse necks and symmetry, and checks that a longer QB wire is refused.
 

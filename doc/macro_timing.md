@@ -4,7 +4,7 @@ The macro bench (benches/macro.sp) enrolls the critical row and column on transi
 
 ## Runs at the five corners
 
-Each corner was run with its two fixed-seed mismatch samples by `signoff sim signoff/awakey.toml macro --corner CORNER -j 2`, all ten runs side by side on the 8 cores of this machine (load 10 to 13), with the header groups extracted and the rest schematic. CPU is ngspice's transient analysis time. Attempts are the program power-ups that each row needed, rows 0 to 7.
+These runs (run C of the README) simulated Magic's extraction of the groups with a device a finger and restarted the time step on both edges of the two probes; the bench has since changed (see Merged fingers below). Each corner was run with its two fixed-seed mismatch samples by `signoff sim signoff/awakey.toml macro --corner CORNER -j 2`, all ten runs side by side on the 8 cores of this machine (load 10 to 13), with the header groups extracted and the rest schematic. CPU is ngspice's transient analysis time. Attempts are the program power-ups that each row needed, rows 0 to 7.
 
 | Corner, sample | CPU (min) | Newton iterations | Reads | Pulses | Attempts | Enrollment done (us) | Slowest access (ns) |
 |---|---|---|---|---|---|---|---|
@@ -25,6 +25,49 @@ A run costs 44 to 50 minutes of CPU, against the bench's budget of 20 minutes (3
 
 Most rows need one program attempt. A row that holds a cell within about a millivolt of balance needs more, because the bench's power-up noise (see Design failures, A near-balanced cell could never be blown) gives that cell a fresh state at each attempt, and the sequencer pulses it only when it reads 0. Row 7, with 16 simulated cells, needed up to six.
 
+## Merged fingers and rising-edge restarts
+
+Two changes made after run C:
+
+- The groups are Magic's extraction with each transistor's parallel fingers merged into one multi-finger device (make pex, tools/merge_fingers.py; doc/layout.md). A group has 74 devices instead of 153, so the four groups of row 7 lose 316 devices and their inner body nodes.
+- The two step-restart probes pass their rising edges only, through a toggle flip-flop: the timer and SAE falling back need no restart.
+
+Trial on the first 15 us of the tt sample 1 deck (32 guard reads and 9 state reads of row 0, one ngspice alone or beside four others, counted in iterations, which the machine's load does not change):
+
+| Deck | Newton iterations | Accepted time points | CPU | Reads against the first deck |
+|---|---|---|---|---|
+| Run C's deck | 41,887 | 8,000 | 193 s alone | - |
+| Fingers merged | 41,909 | 7,988 | 144 s, alone for most of it | DONE within 40 ps; one state read of the row 0 cell differs |
+| and rising-edge restarts | 40,796 | 7,413 | (beside four others) | DONE within 33 ps of the merged deck, same DOUT |
+
+The one differing state read is of row 0's simulated cell, which sits within the power-up noise of balance; its five power-ups are a majority vote.
+
+Whole runs at tt with both changes, `signoff sim signoff/awakey.toml macro --corner tt -j 2` with the bench and netlists of commit be524fe, the two samples side by side with little else running (one short trial for their first minutes):
+
+| Sample | CPU (min) | Newton iterations | Reads | Pulses | Enrollment done (us) | Slowest access (ns) |
+|---|---|---|---|---|---|---|
+| 1 | 31.5 | 283,489 | 240 | 8 | 132.9 | 5.78 |
+| 2 | 31.0 | 280,444 | 240 | 7 | 130.6 | 6.10 |
+
+Both ended ERRORS 0, SKIPPED 0 and 0 bit errors. The enrolled keys differ from run C's. The kit's mismatch is a random draw for each device instance and the merged groups have fewer instances, so the same seed gives the cells other draws, another die of the same population; this was not traced draw by draw. At 6.7 ms an iteration at that load, a run is still about 31 minutes of CPU, over the 20-minute budget.
+
+Whole runs at the five corners in CI (.ci/run on a clean clone of commit be524fe, `signoff run` with -j 11 on 8 cores, the ten macro runs side by side with one short bench):
+
+| Corner, sample | CPU (min) | Newton iterations | Reads | Pulses | Enrollment done (us) | Slowest access (ns) | Bit errors |
+|---|---|---|---|---|---|---|---|
+| tt 1 | 45.7 | 283,489 | 240 | 8 | 132.9 | 5.78 | 0 |
+| tt 2 | 46.8 | 280,444 | 240 | 7 | 130.6 | 6.10 | 0 |
+| ss_cold 1 | 46.2 | 297,098 | 232 | 8 | 129.5 | 10.46 | 0 |
+| ss_cold 2 | 51.8 | 325,654 | 256 | 11 | 146.6 | 11.30 | 0 |
+| ff_hot 1 | 47.5 | 270,245 | 232 | 9 | 131.8 | 3.69 | 0 |
+| ff_hot 2 | 44.4 | 259,530 | 224 | 6 | 121.5 | 3.85 | 0 |
+| sf_hot 1 | 49.9 | 289,999 | 248 | 9 | 138.6 | 7.19 | 2 |
+| sf_hot 2 | 46.1 | 276,880 | 240 | 9 | 135.2 | 7.64 | 0 |
+| fs_cold 1 | 49.7 | 298,760 | 248 | 9 | 138.6 | 7.15 | 0 |
+| fs_cold 2 | 46.4 | 283,621 | 240 | 10 | 137.5 | 7.62 | 0 |
+
+The tt runs took exactly the iterations of the quiet runs above, so the CPU per iteration grew from 6.7 ms to 9.7 and 10.0 ms with the machine's load (its memory and caches shared by eleven runs). Every run ended ERRORS 0; sf_hot sample 1 read back 2 bit errors (see Design failures, A state read disagreed with its cell at sf_hot). The sf_hot sample 1 deck, run again by ngspice alone with more nodes saved, took 23.8 minutes of CPU. With -j 11 the ten runs share the cores instead of running in two waves, and .ci/run took 68 minutes instead of 105.
+
 ## Attempts to cut the cost
 
 | Attempt | Effect on a read | Kept |
@@ -35,8 +78,13 @@ Most rows need one program attempt. A row that holds a cell within about a milli
 | The fifth power-up's state reads taken as the first attempt's | 4 reads and one power-up less a row | yes |
 | Gear integration | 44% more iterations on a 3 us window | no |
 | Device bypass | little | on |
+| Parallel fingers of the extracted groups merged | a quarter less CPU an iteration, the same iterations | yes |
+| Step restarts on rising probe edges only | 7% fewer accepted time points, 3% fewer iterations | yes |
+| Tester edges of 1 ns instead of 200 ps | 6% fewer iterations, but the pin buffers' edges changed and DONE moved by up to 175 ps | no |
+| reltol 2e-3 | 28% fewer iterations, but DONE moved by up to 170 ps | no |
+| Time step 10 ns in .tran, itl4 40, rshunt 1e12 | no fewer iterations | no |
 
-Cutting more devices does not reach a factor of 2: the groups, columns and header drivers that remain are on the read path of every read. The bench needs either fewer reads per enrollment, which the sequencer's procedure sets, or a cheaper solver.
+Cutting more devices does not reach a factor of 2: besides the merged fingers, the groups, columns and header drivers that remain are on the read path of every read. The bench needs either fewer reads per enrollment, which the sequencer's procedure sets, or a cheaper solver.
 
 ## Memory
 
