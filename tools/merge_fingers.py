@@ -116,8 +116,8 @@ def merge(text):
                    f" ad={m['ad']:.6g} as={m['as']:.6g} pd={m['pd']:.6g} ps={m['ps']:.6g}")
     out.extend(rest)
     out.extend(lines[end:])
-    devices = sum(g["nf"] for g in groups.values())
-    return "\n".join(out) + "\n", devices, len(groups)
+    fingers = sum(g["nf"] for g in groups.values())
+    return "\n".join(out) + "\n", fingers, len(groups)
 
 
 def main(argv):
