@@ -80,6 +80,7 @@ unit: build
 	bash tests/flow/run.sh
 	bash tests/model/run.sh
 	bash tests/layout/run.sh
+	bash tests/macro/run.sh
 	$(PYTHON) -m unittest discover -s tests/pex -v
 	bash tests/plots/run.sh
 

@@ -128,6 +128,9 @@ ASTEP [t_early t_sense] [step_early step_sense] step_dac
 RSTEP1 step_early 0 1e6
 RSTEP2 step_sense 0 1e6
 
+* hold the time step near 50 ps for 7 ns after each PWSEN rise, while the row's pairs decide
+.include $ROOT/benches/include/step_governor.sp
+
 * blown value: 5 kohm, then 1 Mohm for the second read-back
 BRB rb 0 V=5+995*V(phase)/{vdd}
 

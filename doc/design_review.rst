@@ -29,8 +29,8 @@ First review
      - Serious
      - Pull-up of 0.84/0.15 um (80 to 250 uA over the corners), held on for the
        whole powered interval so that HT is at VDD before IN_LOW moves.
-     - Bench ``stateread`` at every corner. ``macro_bit_errors`` met at ss_cold and
-       fs_cold with both mismatch samples (``doc/macro_timing.md``).
+     - Bench ``stateread`` at every corner. ``macro_bit_errors`` met at every corner
+       with both mismatch samples in run E (``doc/macro_timing.md``).
    * - Program order: IN_LOW low before the header turns on gives HT a 1.8 V step
        and 180 to 500 uA in each unselected fuse (pattern 0101, ff_hot).
      - Serious
@@ -55,8 +55,9 @@ First review
      - Serious
      - Counted budget of reads, power-ups and pulses, measured on a one-row
        enrollment.
-     - Whole runs at every corner recorded in ``doc/macro_timing.md``: 44 to 52
-       minutes of CPU a run in CI and 24 to 31 on a quiet machine, over the budget,
+     - Whole runs at every corner recorded in ``doc/macro_timing.md``: 43 to 52
+       minutes of CPU a run beside the others (run E and CI) and 24 to 31 on a
+       quiet machine, over the budget,
        which stays in ``signoff/pending``.
        The bench runs in CI all the same.
    * - The drawn group had no DRC or LVS verdict in a configuration of kind models.
@@ -209,3 +210,12 @@ macro bench at tt.
        up the same way at every attempt in the noiseless transient and was never
        blown. The bench now adds power-up noise sized from the .noise estimate
        (Design failures). Every run at the five corners ended with ERRORS 0.
+   * - The macro bench decided near-balanced power-ups by its integration: a
+       pair rang at every time step for up to 92 ns, and gave 2 bit errors at
+       sf_hot in CI.
+     - Serious
+     - The bench holds the time step near 50 ps for 7 ns after each PWSEN rise
+       (``benches/include/step_governor.sp``); the cells are unchanged.
+     - ``tests/macro`` (cells held 1 and 5 nA off balance decide as at 5 ps
+       steps, and wrongly or not at all without the governor); run E, 0 bit
+       errors in all ten runs (``doc/failures.md``).

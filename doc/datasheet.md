@@ -31,7 +31,7 @@ Key bit 16r + 4g + p is DOUT[g] of the read at row r and bit position p.
 
 ## Reading the key
 
-Set A and raise RE. DONE rises once DOUT is latched, and DOUT holds its value until the next read. Lower RE before the next read. The specification's limit from RE to latched data is 15 ns. The whole macro takes at most 6.11 ns at tt and 11.31 ns at ss_cold, the slowest corner (extracted header groups and schematic periphery, the macro bench's two mismatch samples at each corner, README run C). MARGIN, SRD, PGM, PWSEN, PUEN and PROG stay low in the field.
+Set A and raise RE. DONE rises once DOUT is latched, and DOUT holds its value until the next read. Lower RE before the next read. The specification's limit from RE to latched data is 15 ns. The whole macro takes at most 6.10 ns at tt and 11.27 ns at ss_cold, the slowest corner (extracted header groups and schematic periphery, the macro bench's two mismatch samples at each corner, README run E). MARGIN, SRD, PGM, PWSEN, PUEN and PROG stay low in the field.
 
 ## Production programming procedure
 
@@ -96,4 +96,4 @@ The extracted group is not in this distribution. Its systematic offset is the of
 
 ## Results
 
-The figures and the runs that made them are in the table of results in the README. Every row of the specification is met at every corner except two, which signoff/pending lists: the whole-macro bench's CPU budget, and its bit errors, 2 at sf_hot with mismatch sample 1 in the last CI run (the other nine runs 0, and ERRORS 0 in all).
+The figures and the runs that made them are in the table of results in the README. Every row of the specification is met at every corner except one, which signoff/pending lists: the whole-macro bench's CPU budget.

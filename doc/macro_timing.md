@@ -66,7 +66,28 @@ Whole runs at the five corners in CI (.ci/run on a clean clone of commit be524fe
 | fs_cold 1 | 49.7 | 298,760 | 248 | 9 | 138.6 | 7.15 | 0 |
 | fs_cold 2 | 46.4 | 283,621 | 240 | 10 | 137.5 | 7.62 | 0 |
 
-The tt runs took exactly the iterations of the quiet runs above, so the CPU per iteration grew from 6.7 ms to 9.7 and 10.0 ms with the machine's load (its memory and caches shared by eleven runs). Every run ended ERRORS 0; sf_hot sample 1 read back 2 bit errors (see Design failures, A state read disagreed with its cell at sf_hot). The sf_hot sample 1 deck, run again by ngspice alone with more nodes saved, took 23.8 minutes of CPU. With -j 11 the ten runs share the cores instead of running in two waves, and .ci/run took 68 minutes instead of 105.
+The tt runs took exactly the iterations of the quiet runs above, so the CPU per iteration grew from 6.7 ms to 9.7 and 10.0 ms with the machine's load (its memory and caches shared by eleven runs). Every run ended ERRORS 0; sf_hot sample 1 read back 2 bit errors (see Design failures, Power-up decided by the integration, not by the cell, and Power-up step governor below). The sf_hot sample 1 deck, run again by ngspice alone with more nodes saved, took 23.8 minutes of CPU. With -j 11 the ten runs share the cores instead of running in two waves, and .ci/run took 68 minutes instead of 105.
+
+## Power-up step governor
+
+The sf_hot sample 1 bit errors of the CI run above came from the integration, not the cell: with ngspice's charge tolerance the step on a regenerating pair is not limited, and a near-balanced pair rang for up to 92 ns (see Design failures, Power-up decided by the integration, not by the cell). The bench now holds the step near 50 ps for 7 ns after each PWSEN rise (benches/include/step_governor.sp). On the first 15 us of the sf_hot sample 1 deck it took 40,166 Newton iterations against 39,388, with the same reads and DONE within 11 ps; chgtol 1e-15 took 55,349.
+
+Run E: the ten runs with the governor, `signoff sim signoff/awakey.toml macro --corner tt,ss_cold,ff_hot,fs_cold -j 8` and `--corner sf_hot -j 2` on 2026-12-24, side by side on the 8 cores with one or two other ngspice runs. The sf_hot pair ran from a copy of the project whose bench also saved the column 6 cell's nodes and printed two probes' events; saving nodes does not change the path under signoff (the sf_hot sample 1 deck gave 289,999 iterations with and without them).
+
+| Corner, sample | CPU (min) | Newton iterations | Reads | Pulses | Enrollment done (us) | Slowest access (ns) | Bit errors |
+|---|---|---|---|---|---|---|---|
+| tt 1 | 44.8 | 271,086 | 224 | 6 | 121.5 | 5.78 | 0 |
+| tt 2 | 47.1 | 290,626 | 240 | 7 | 130.6 | 6.10 | 0 |
+| ss_cold 1 | 48.5 | 301,600 | 232 | 7 | 127.2 | 10.43 | 0 |
+| ss_cold 2 | 49.0 | 312,765 | 240 | 7 | 130.6 | 11.27 | 0 |
+| ff_hot 1 | 44.3 | 276,072 | 232 | 7 | 127.2 | 3.69 | 0 |
+| ff_hot 2 | 44.1 | 271,262 | 224 | 6 | 121.5 | 3.85 | 0 |
+| sf_hot 1 | 44.1 | 268,024 | 224 | 6 | 121.5 | 7.19 | 0 |
+| sf_hot 2 | 43.0 | 265,969 | 224 | 7 | 123.8 | 7.64 | 0 |
+| fs_cold 1 | 46.7 | 284,448 | 232 | 6 | 124.9 | 7.15 | 0 |
+| fs_cold 2 | 46.1 | 286,379 | 240 | 8 | 132.9 | 7.63 | 0 |
+
+Every run ended ERRORS 0, SKIPPED 0 and 0 bit errors. The ten runs took 1.3% fewer iterations in all than the CI runs above: the governor's steps cost less than the ringing did. The keys differ from the earlier runs', because cells that rang now follow their mismatch.
 
 ## Attempts to cut the cost
 
@@ -83,6 +104,8 @@ The tt runs took exactly the iterations of the quiet runs above, so the CPU per 
 | Tester edges of 1 ns instead of 200 ps | 6% fewer iterations, but the pin buffers' edges changed and DONE moved by up to 175 ps | no |
 | reltol 2e-3 | 28% fewer iterations, but DONE moved by up to 170 ps | no |
 | Time step 10 ns in .tran, itl4 40, rshunt 1e12 | no fewer iterations | no |
+| Power-up step governor (for correct power-ups, not for cost) | 1.3% fewer iterations over ten whole runs | yes |
+| chgtol 1e-15 (for correct power-ups) | 41% more iterations over the first 15 us | no |
 
 Cutting more devices does not reach a factor of 2: besides the merged fingers, the groups, columns and header drivers that remain are on the read path of every read. The bench needs either fewer reads per enrollment, which the sequencer's procedure sets, or a cheaper solver.
 
