@@ -54,4 +54,4 @@ Each macro run holds about 1.6 GB, mostly the kit's models. Ten of them next to 
 Once the group was drawn, the dropped dummy tri-state and the quarter-width MPROG changed only cells/awakey_cell.spice, while every bench simulated the extracted group, so fuse_current_selected still passed with the fault in place. Both planted faults now change the drawing as well. The first quarter-width drawing left the program gates off DA, so no current flowed at all and the fault was caught for the wrong reason. The DA strap now reaches the narrower gate bar, and a selected fuse carries 4.86 mA at ss_cold.
 
 ## Power-up decided by the integration, not by the cell
-In CI on commit be524fe the macro bench at sf_hot with mismatch sample 1 ended with 2 bit errors, the same bit in both read-backs, and ERRORS 0. Rerun under `signoff sim` with the cell's nodes saved, it repeated exactly (289,999 iterations). Row 7 column 6 read 1 0 0 1 1 at its five sampling state reads, and at every one of them the read agreed with the cell's own Q and QB at the sampling edge; yet the bench tester's majority of its digital state probe was 0, so at one read the probe disagreed with the cell it probes (its digital value was not recorded). The cause lay before the reads: at four of the row's eight power-ups Q-QB changed sign 2 to 27 times, at every time step of 2.5 to 20 ns, and the pair took 17 to 92 ns to leave the middle; once it rang at about 0.4 V until the clock edge that ends the 200 ns settle cut the step, and then went to 1. ngspice's charge tolerance (chgtol, 10 fC) is far above the charge on a cell node, so the truncation error never limits the step on the pair; with steps of nanoseconds the trapezoidal rule rings on the pair's regenerative mode. A bench of one schematic cell held 1 or 5 nA off balance shows it: at the macro bench's step settings the 5 nA cells decided the wrong way and the 1 nA cells had not decided after 50 ns, where a run at 5 ps steps decides each in under 1 ns. The fix is in the bench, not the cell: for 7 ns after each PWSEN rise a 1.4 GHz sine on a 1 nF capacitor, gated by the PWSEN edge, holds the step near 50 ps (benches/include/step_governor.sp; tests/macro/run.sh checks the four held cells against the 5 ps run, and that without it they fail). Lowering chgtol to 1e-15 instead cost 40% more iterations over the first 15 us of a run; the governor costs 2% there. With it the same sf_hot sample 1 run decided column 6 within 1.8 ns at each power-up, 0 every time, and ended with 0 bit errors in 268,024 iterations. The enrolled keys are not those of the earlier runs: cells that the ringing had sent either way now follow their mismatch. The cells that powered up either way in earlier runs (row 4 at tt in A near-balanced cell could never be blown) may have been this ringing too; that run was not repeated. The power-up noise source stays, as the pair's noise estimate.
+In CI on commit be524fe the macro bench at sf_hot with mismatch sample 1 ended with 2 bit errors, the same bit in both read-backs, and ERRORS 0. Rerun under `signoff sim` with the cell's nodes saved, it repeated exactly (289,999 iterations). Row 7 column 6 read 1 0 0 1 1 at its five sampling state reads, and at every one of them the read agreed with the cell's own Q and QB at the sampling edge; yet the bench tester's majority for that cell was 0 and it counted one disagreeing state read. The cause lay before the reads: at four of the row's eight power-ups Q-QB changed sign 2 to 27 times, at every time step of 2.5 to 20 ns, and the pair took 17 to 92 ns to leave the middle; once it rang at about 0.4 V until the clock edge that ends the 200 ns settle cut the step, and then went to 1. A rerun that printed the probe's events (ngspice's eprint) showed the digital probe following the pair, and 1 from 10 ps after that clock edge on, through the read at 105.5 us. The tester's majority of 0 and its one disagreeing read can only come from the tester still holding 0 at that read, so the co-simulation (d_cosim, with the Verilated tester) appears not to have passed on an input change that came 10 ps after a clock edge. This was not traced inside d_cosim. With the fix below a pair decides within 2 ns of its power-up, far from any clock edge. ngspice's charge tolerance (chgtol, 10 fC) is far above the charge on a cell node, so the truncation error never limits the step on the pair; with steps of nanoseconds the trapezoidal rule rings on the pair's regenerative mode. A bench of one schematic cell held 1 or 5 nA off balance shows it: at the macro bench's step settings the 5 nA cells decided the wrong way and the 1 nA cells had not decided after 50 ns, where a run at 5 ps steps decides each in under 1 ns. The fix is in the bench, not the cell: for 7 ns after each PWSEN rise a 1.4 GHz sine on a 1 nF capacitor, gated by the PWSEN edge, holds the step near 50 ps (benches/include/step_governor.sp; tests/macro/run.sh checks the four held cells against the 5 ps run, and that without it they fail). Lowering chgtol to 1e-15 instead cost 40% more iterations over the first 15 us of a run; the governor costs 2% there. With it the same sf_hot sample 1 run decided column 6 within 1.8 ns at each power-up, 0 every time, and ended with 0 bit errors in 268,024 iterations. The enrolled keys are not those of the earlier runs: cells that the ringing had sent either way now follow their mismatch. The cells that powered up either way in earlier runs (row 4 at tt in A near-balanced cell could never be blown) may have been this ringing too; that run was not repeated. The power-up noise source stays, as the pair's noise estimate.
