@@ -55,7 +55,7 @@ First review
      - Serious
      - Counted budget of reads, power-ups and pulses, measured on a one-row
        enrollment.
-     - Whole runs at every corner recorded in ``doc/macro_timing.md``: 43 to 52
+     - Whole runs at every corner recorded in ``doc/macro_timing.md``: 43 to 53
        minutes of CPU a run beside the others (run E and CI) and 24 to 31 on a
        quiet machine, over the budget,
        which stays in ``signoff/pending``.

@@ -55,7 +55,7 @@ The figures below come from sign-off runs on this repository. The header group i
 
 Run A is `signoff run` of signoff/awakey.toml without its macro bench, on 2026-12-24 with -j 7. Run B is `signoff run signoff/awakey_group.toml`, which ended SIGNOFF PASS with DRC, LVS and extraction. Run C is `signoff sim signoff/awakey.toml macro --corner CORNER -j 2` at each corner, the ten runs side by side (doc/macro_timing.md). CI repeats all three in `make test`: .ci/run on a clean clone of commit 7ba435f ended SIGNOFF PASS for both configurations in 105 minutes on 8 cores. The planted faults were caught: in run A aliased decoder nodes fail address_decode and a majority threshold of two fails sequencer_bench, and in run B a longer QB wire in the drawing fails systematic_offset on the extracted group. The dropped dummy tri-state and the quarter-width MPROG must now be drawn into the group as well as the schematic, because the benches simulate the extracted group. Runs of single benches on patched copies show them caught: the dropped tri-state gives a systematic offset of 42.5 mV and a model fraction of ones of 0.89 at tt, and the quarter-width MPROG 4.86 mA in a selected fuse at ss_cold. In that CI run all five fault entries of signoff/awakey.toml and the layout fault of signoff/awakey_group.toml were caught. A sense latch stuck at 1 is a recorded run of the macro bench (`make stuck-latch`, tt, nominal devices): it ended with 28 bit errors in the read-back and 65 state reads that disagreed with their cells, so the bench catches it.
 
-Run D is .ci/run on a clean clone of commit be524fe, where the groups are Magic's extraction with parallel fingers merged: awakey_group ended SIGNOFF PASS, and awakey failed only macro_bit_errors, 2 bit errors at sf_hot sample 1; its five faults were caught. Those errors came from the macro bench's integration: a near-balanced pair rang at each time step of its power-up (doc/failures.md, Power-up decided by the integration, not by the cell). The bench now bounds the time step for 7 ns after each power-up. Run E is `signoff sim signoff/awakey.toml macro` at the five corners with that bench, the ten runs side by side on 2026-12-24: 0 bit errors and ERRORS 0 in every run (doc/macro_timing.md). The other rows of the table come from runs A to C, before the fingers were merged. The whole-macro bench costs 43 to 49 minutes of CPU a run in run E, 44 to 52 in CI and 24 to 31 minutes on a quiet machine against its 20-minute budget, so that row stays in signoff/pending too (doc/macro_timing.md). The read path bench gives a field trip of 1.6 to 2.1 kohm and a margin trip of 3.3 to 4.3 kohm over the corners (schematic, earlier block runs), and doc/corner_crossings.md has the blocks and the whole macro at the range crossings (0 bit errors at all four). The datasheet (doc/datasheet.md) has the read waveforms, the fuse current and the offset distribution.
+Run D is .ci/run on a clean clone of commit be524fe, where the groups are Magic's extraction with parallel fingers merged: awakey_group ended SIGNOFF PASS, and awakey failed only macro_bit_errors, 2 bit errors at sf_hot sample 1; its five faults were caught. Those errors came from the macro bench's integration: a near-balanced pair rang at each time step of its power-up (doc/failures.md, Power-up decided by the integration, not by the cell). The bench now bounds the time step for 7 ns after each power-up. Run E is `signoff sim signoff/awakey.toml macro` at the five corners with that bench, the ten runs side by side on 2026-12-24: 0 bit errors and ERRORS 0 in every run (doc/macro_timing.md). CI repeated it: .ci/run on a clean clone of commit 5670aa5 (empty HOME) ended SIGNOFF PASS for both configurations in 64 minutes on 8 cores, with the same Newton iterations in each of the ten macro runs as run E, 0 bit errors in each, and all five faults of signoff/awakey.toml and the layout fault caught. The other rows of the table come from runs A to C, before the fingers were merged. The whole-macro bench costs 43 to 49 minutes of CPU a run in run E, 48 to 53 in that CI run and 24 to 31 minutes on a quiet machine against its 20-minute budget, so that row stays in signoff/pending too (doc/macro_timing.md). The read path bench gives a field trip of 1.6 to 2.1 kohm and a margin trip of 3.3 to 4.3 kohm over the corners (schematic, earlier block runs), and doc/corner_crossings.md has the blocks and the whole macro at the range crossings (0 bit errors at all four). The datasheet (doc/datasheet.md) has the read waveforms, the fuse current and the offset distribution.
 
 signoff/pending lists every row not met yet and every part of the specification not built yet. CI prints it.
 

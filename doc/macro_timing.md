@@ -89,6 +89,8 @@ Run E: the ten runs with the governor, `signoff sim signoff/awakey.toml macro --
 
 Every run ended ERRORS 0, SKIPPED 0 and 0 bit errors. The ten runs took 1.3% fewer iterations in all than the CI runs above: the governor's steps cost less than the ringing did. The keys differ from the earlier runs', because cells that rang now follow their mismatch.
 
+CI on commit 5670aa5 (.ci/run on a clean clone, `signoff run` with -j 11) repeated the ten runs with exactly the iterations above and 0 bit errors in each, at 47.8 to 53.1 minutes of CPU a run; .ci/run took 64 minutes.
+
 ## Attempts to cut the cost
 
 | Attempt | Effect on a read | Kept |
