@@ -5,7 +5,7 @@
 * pair settles either way, or not for 200 ns. For 7 ns after each rise of node pwsen a
 * 1.4 GHz sine on a 1 nF capacitor holds the step near 50 ps; it loads no circuit node.
 * tests/macro/run.sh holds a cell 1 or 5 nA off balance either way and checks that it decides
-* as a run at 5 ps steps does. chgtol 1e-15 instead cost 40% more iterations over the first
+* as a run at 5 ps steps does. chgtol 1e-15 instead cost 41% more iterations over the first
 * 15 us of the bench, the governor 2%.
 BGOVIN gov_in 0 V=V(pwsen)
 RGOV gov_in gov_lag 12k

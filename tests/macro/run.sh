@@ -1,9 +1,10 @@
 #!/usr/bin/env bash
 # Power-up decisions under the macro bench's time-step governor
 # A cell of the schematic group is held off balance by 1 or 5 nA from QB into Q, or back,
-# and powered up at tt (within about 0.2 nA of balance even 5 ps steps decide by rounding). With the governor and the macro bench's step settings it must decide as a run
-# at 5 ps steps does; without the governor, at the kit's default charge tolerance, the same
-# cell must show the ringing that the governor is there for, so the check can fail.
+# and powered up at tt; within about 0.2 nA of balance even 5 ps steps decide by rounding.
+# With the governor and the macro bench's step settings it must decide as a run at 5 ps
+# steps does; without the governor, at ngspice's default charge tolerance, the same cells
+# must show the ringing that the governor is there for, so the check can fail.
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 command -v ngspice >/dev/null || { echo "FAIL: ngspice not found"; exit 1; }
