@@ -87,7 +87,7 @@ Run E: the ten runs with the governor, `signoff sim signoff/awakey.toml macro --
 | fs_cold 1 | 46.7 | 284,448 | 232 | 6 | 124.9 | 7.15 | 0 |
 | fs_cold 2 | 46.1 | 286,379 | 240 | 8 | 132.9 | 7.63 | 0 |
 
-Every run ended ERRORS 0, SKIPPED 0 and 0 bit errors. The ten runs took 1.3% fewer iterations in all than the CI runs above: the governor's steps cost less than the ringing did. The keys differ from the earlier runs', because cells that rang now follow their mismatch.
+Every run ended ERRORS 0 and 0 bit errors. The ten runs took 1.3% fewer iterations in all than the CI runs above; their keys, and so their reads and program attempts, changed too, so this is not the governor's cost alone. The keys differ from the earlier runs', because cells that rang now follow their mismatch.
 
 CI on commit 5670aa5 (.ci/run on a clean clone, `signoff run` with -j 11) repeated the ten runs with exactly the iterations above and 0 bit errors in each, at 47.8 to 53.1 minutes of CPU a run; .ci/run took 64 minutes.
 
@@ -106,7 +106,7 @@ CI on commit 5670aa5 (.ci/run on a clean clone, `signoff run` with -j 11) repeat
 | Tester edges of 1 ns instead of 200 ps | 6% fewer iterations, but the pin buffers' edges changed and DONE moved by up to 175 ps | no |
 | reltol 2e-3 | 28% fewer iterations, but DONE moved by up to 170 ps | no |
 | Time step 10 ns in .tran, itl4 40, rshunt 1e12 | no fewer iterations | no |
-| Power-up step governor (for correct power-ups, not for cost) | 1.3% fewer iterations over ten whole runs | yes |
+| Power-up step governor (for correct power-ups, not for cost) | 2% more iterations over the first 15 us; 1.3% fewer over ten whole runs, whose keys changed | yes |
 | chgtol 1e-15 (for correct power-ups) | 41% more iterations over the first 15 us | no |
 
 Cutting more devices does not reach a factor of 2: besides the merged fingers, the groups, columns and header drivers that remain are on the read path of every read. The bench needs either fewer reads per enrollment, which the sequencer's procedure sets, or a cheaper solver.
