@@ -29,8 +29,8 @@ XMTBN2 DA Q NB2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=
 XMTBN1 NB2 IN_HIGH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ twin of MTAN1
 
 * program device, split for symmetry
-XMPROGA FB DA VSSP VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=34 ps=36 $ 8 mA in each of four fuses at sf_hot and ss_cold
-XMPROGB FB DA VSSP VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=34 ps=36 $ mirror half of MPROGA
+XMPROGA FB DA VSSP VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=3 ad=12.4 as=12.4 pd=42.48 ps=42.48 $ 8 mA in each of four fuses at sf_hot and ss_cold
+XMPROGB FB DA VSSP VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=3 ad=12.4 as=12.4 pd=42.48 ps=42.48 $ mirror half of MPROGA
 
 * read pass device, split for symmetry
 XMREADA FB WL BL VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9 ps=18 $ intact bitline 100 mV over VREF at ss_cold

@@ -238,31 +238,42 @@ def core():
     return cell
 
 
-def fingers(cell, kind, x0, y0, width, length, count, via=True):
+def fingers(cell, kind, x0, y0, width, length, count, via=True, stripe=0.29):
     """count gates of the given width up y from (x0, y0), every stripe contacted to met1 and, with via, to met2.
 
-    Returns the stripe centres, sources first.
+    A stripe of 0.62 um or more takes two columns of every cut. Returns the stripe centres, sources first.
     """
-    pitch = length + 0.29
-    centres = [x0 + 0.145 + i * pitch for i in range(count + 1)]
-    right = centres[-1] + 0.145
+    half = stripe / 2
+    pitch = length + stripe
+    centres = [x0 + half + i * pitch for i in range(count + 1)]
+    right = centres[-1] + half
     box(cell, "diff", x0, y0, right, y0 + width)
     box(cell, "nsdm" if kind == "n" else "psdm", x0 - 0.125, y0 - 0.125, right + 0.125, y0 + width + 0.125)
     for x in centres[:-1]:
-        box(cell, "poly", x + 0.145, y0 - 0.13, x + 0.145 + length, y0 + width + 0.13)
+        box(cell, "poly", x + half, y0 - 0.13, x + half + length, y0 + width + 0.13)
+    double = stripe >= 0.62
     for x in centres:
-        low, high = contact_stripe(cell, x, y0, y0 + width)
-        cuts(cell, "mcon", x - 0.085, low, x + 0.085, high)
-        box(cell, "met1", x - 0.145, y0, x + 0.145, y0 + width)
+        if double:
+            low, high = cuts(cell, "licon", x - 0.255, y0 + 0.06, x + 0.255, y0 + width - 0.06)
+            low, high = low - 0.08, high + 0.08
+            box(cell, "li", x - 0.265, low, x + 0.265, high)
+            cuts(cell, "mcon", x - 0.265, low, x + 0.265, high)
+            box(cell, "met1", x - 0.295, y0, x + 0.295, y0 + width)
+        else:
+            low, high = contact_stripe(cell, x, y0, y0 + width)
+            cuts(cell, "mcon", x - 0.085, low, x + 0.085, high)
+            box(cell, "met1", x - 0.145, y0, x + 0.145, y0 + width)
         if via:
-            cuts(cell, "via1", x - 0.075, y0 + 0.1, x + 0.075, y0 + width - 0.1)
-            box(cell, "met2", x - 0.145, y0, x + 0.145, y0 + width)
+            reach = 0.235 if double else 0.075
+            cuts(cell, "via1", x - reach, y0 + 0.1, x + reach, y0 + width - 0.1)
+            reach = 0.29 if double else 0.145
+            box(cell, "met2", x - reach, y0, x + reach, y0 + width)
     return centres
 
 
-def gate_bar(cell, centres, y):
+def gate_bar(cell, centres, y, half=0.145):
     """A poly bar across the gate ends at height y, contacted up to met1."""
-    x1, x2 = centres[0] + 0.145, centres[-1] - 0.145
+    x1, x2 = centres[0] + half, centres[-1] - half
     box(cell, "poly", x1, y - 0.165, x2, y + 0.165)
     cuts(cell, "licon", x1 + 0.08, y - 0.085, x2 - 0.08, y + 0.085)
     box(cell, "npc", x1 - 0.1, y - 0.2, x2 + 0.1, y + 0.2)
@@ -271,34 +282,64 @@ def gate_bar(cell, centres, y):
     box(cell, "met1", x1, y - 0.145, x2, y + 0.145)
 
 
-def extend_gates(cell, centres, length, y1, y2):
+def extend_gates(cell, centres, length, y1, y2, half=0.145):
     for x in centres[:-1]:
-        box(cell, "poly", x + 0.145, y1, x + 0.145 + length, y2)
+        box(cell, "poly", x + half, y1, x + half + length, y2)
 
 
 def strap_vias(cell, cut, x, y1, y2, margin=0.085):
     cuts(cell, cut, x - 0.1, y1 + margin, x + 0.1, y2 - margin)
 
-
 # Hybrid cell
 #
 # The cell is mirror-symmetric about x = 0 but for its own column wires: IN_LOW on the left edge and BL on the
-# right. Program current enters at FT under the HT strap, passes the neck to FB, and leaves through both halves of
-# MPROG into the VSSP band on met4.
+# right, both met2 from the bottom of the group to its top. Program current enters at FT under the HT strap,
+# passes the neck to FB, and leaves through both halves of MPROG into the VSSP band on met4.
 
 CORE_Y = 6.8
-PROGRAM_Y, PROGRAM_W = 12.4, 5.0
-READ_Y, READ_W = 13.0, 4.0
-# met3 straps, 2 x 1 um a half: 13.6 mA at 6.8 mA/um (tlef met3 average) for half of the 23.3 mA fuse peak
-FB_STRAPS = ((13.733, 14.733), (16.4, 17.4))
-VSSP_STRAPS = ((12.4, 13.4), (15.067, 16.067))
-BL_Y, WL_Y = 17.75, 18.25
-NECK_Y = 17.6
+# MPROG starts at -5.54, not -5.55, so its outer stripe keeps 0.14 um from the column wire where it widens for
+# via2. MREAD moves right with it to keep the 0.27 um diffusion gap.
+PROGRAM_X, PROGRAM_Y, PROGRAM_W, PROGRAM_NF = -5.54, 12.4, 10.0, 3
+PROGRAM_TOP = PROGRAM_Y + PROGRAM_W
+STRIPE = 0.62
+READ_X, READ_Y, READ_W = -2.34, PROGRAM_TOP - 4.4, 4.0
+BL_Y, WL_Y = PROGRAM_TOP + 0.35, PROGRAM_TOP + 0.85
+COLUMN_X = 5.78
 MDA_Y = 11.36
 NECK_L, NECK_W = 1.4, 0.14
-# HT strap, met3 and met4, 6 um each: 81.6 mA at 6.8 mA/um (tlef met3 and met4 average). The header's five
-# drain straps feed it between the cells, so along its length it carries at most one fuse's 23.3 mA.
-HT_Y1, HT_Y2 = 18.6, 24.6
+
+# Straps across MPROG from its top down, as (net, rows of via2). Each row holds two via2 on every stripe of its net,
+# so 11 rows of each net give 44 via2 a half, and no stripe carries current more than 1.9 um to its nearest strap.
+PROGRAM_STRAPS = [("FB", 4), ("VSSP", 6), ("FB", 4), ("VSSP", 5), ("FB", 3)]
+STRAP_GAP = 0.3
+
+
+def strap_spans():
+    """(net, y1, y2) of every MPROG strap, each just tall enough for its rows of via2."""
+    spans, top = [], PROGRAM_TOP
+    for net, rows in PROGRAM_STRAPS:
+        bottom = round(top - 0.37 - 0.4 * (rows - 1), 3)
+        spans.append((net, bottom, round(top, 3)))
+        top = bottom - STRAP_GAP
+    return spans
+
+
+FB_STRAPS = [(y1, y2) for net, y1, y2 in strap_spans() if net == "FB"]
+VSSP_STRAPS = [(y1, y2) for net, y1, y2 in strap_spans() if net == "VSSP"]
+
+# The neck keeps 0.5 um in plan view from every met3 and met4 shape (0.3 um is the kit's spacing on both), so a
+# blow cannot bridge up into the FB straps, the VSSP band or the HT strap.
+NECK_CLEARANCE = 0.5
+FB_TOP = PROGRAM_TOP
+NECK_Y = FB_TOP + NECK_CLEARANCE
+FB_PAD_Y = PROGRAM_Y - 0.2
+FT_PAD_X = 1.8
+HT_Y1 = NECK_Y + NECK_L + NECK_CLEARANCE
+HT_Y2 = HT_Y1 + 4.0
+
+# The FB pad's met2 and met3 are joined by via2 at every 0.4 um, so from its first row they carry the fuse's current
+# together at 9.6 mA/um. 4.3 um of width holds 41 mA.
+FB_PAD_X = 2.15
 
 
 def cell_half():
@@ -306,25 +347,36 @@ def cell_half():
     cell = layout.create_cell("awakey_cell_half")
 
     # program device, one half
-    program = fingers(cell, "n", -5.55, PROGRAM_Y, PROGRAM_W, 0.15, 6)
-    extend_gates(cell, program, 0.15, PROGRAM_Y - 0.35, PROGRAM_Y)
-    gate_bar(cell, program, PROGRAM_Y - 0.315)
+    width = PROGRAM_W
+    program = fingers(cell, "n", PROGRAM_X, PROGRAM_Y, width, 0.15, PROGRAM_NF, stripe=STRIPE)
+    extend_gates(cell, program, 0.15, PROGRAM_Y - 0.35, PROGRAM_Y, half=STRIPE / 2)
+    gate_bar(cell, program, PROGRAM_Y - 0.315, half=STRIPE / 2)
+
+    # widen each stripe under the straps of its own net for two columns of via2
+    stripes = {"VSSP": program[0::2], "FB": program[1::2]}
+    for net, y1, y2 in strap_spans():
+        low, high = max(y1, PROGRAM_Y), min(y2, PROGRAM_Y + width)
+        if high - low < 0.37:
+            continue
+        for x in stripes[net]:
+            box(cell, "met2", x - 0.34, low, x + 0.34, high)
+            cuts(cell, "via2", x - 0.3, low + 0.085, x + 0.3, high - 0.085)
+
+    # FB straps into the pad, VSSP straps up into the band and out to the cell edge
     for y1, y2 in FB_STRAPS:
-        for x in program[1::2]:
-            strap_vias(cell, "via2", x, y1, y2)
+        box(cell, "met3", -5.85, y1, 0, y2)
+    strap_end = stripes["VSSP"][-1] + 0.385
     for y1, y2 in VSSP_STRAPS:
-        for x in program[0::2]:
-            strap_vias(cell, "via2", x, y1, y2)
-        box(cell, "met3", -6.0, y1, program[-1] + 0.2, y2)
-        cuts(cell, "via3", program[0] - 0.1, y1 + 0.09, program[-1] + 0.1, y2 - 0.09)
+        box(cell, "met3", -6.0, y1, strap_end, y2)
+        cuts(cell, "via3", -5.9, y1 + 0.09, strap_end - 0.09, y2 - 0.09)
 
     # DA from the ring to the program gates
     box(cell, "met1", -3.4, CORE_Y + 3.045, -3.11, PROGRAM_Y - 0.17)
     box(cell, "met1", -3.4, PROGRAM_Y - 0.46, program[-1], PROGRAM_Y - 0.17)
 
-    # read device, one half
-    read = fingers(cell, "n", -2.35, READ_Y, READ_W, 0.15, 2, via=False)
-    box(cell, "nsdm", program[0] - 0.27, PROGRAM_Y - 0.125, read[-1] + 0.27, PROGRAM_Y + PROGRAM_W + 0.125)
+    # read device, one half, its drain joined to FB by the pad's met2 over it
+    read = fingers(cell, "n", READ_X, READ_Y, READ_W, 0.15, 2, via=False)
+    box(cell, "nsdm", PROGRAM_X - 0.125, PROGRAM_Y - 0.125, read[-1] + 0.27, PROGRAM_TOP + 0.125)
     extend_gates(cell, read, 0.15, READ_Y + READ_W, READ_Y + READ_W + 0.35)
     bar_y = READ_Y + READ_W + 0.315
     x1, x2 = read[0] + 0.145, read[-1] - 0.145
@@ -335,14 +387,8 @@ def cell_half():
     box(cell, "mcon", read[1] - 0.085, WL_Y - 0.085, read[1] + 0.085, WL_Y + 0.085)
     cuts(cell, "via1", read[1] - 0.075, READ_Y + 0.1, read[1] + 0.075, READ_Y + READ_W - 0.1)
     box(cell, "met2", read[1] - 0.145, READ_Y, read[1] + 0.145, READ_Y + READ_W)
-    for y1, y2 in FB_STRAPS:
-        strap_vias(cell, "via2", read[1], max(y1, READ_Y), min(y2, READ_Y + READ_W))
     for x in (read[0], read[2]):
         box(cell, "met1", x - 0.145, READ_Y + READ_W, x + 0.145, BL_Y + 0.15)
-
-    # FB straps over both halves and the pad
-    for y1, y2 in FB_STRAPS:
-        box(cell, "met3", -5.85, y1, 0, y2)
 
     # supply and PWSB collectors beside the core
     for x, y1, y2 in ((-4.45, 1.3, CORE_Y + 4.45), (-4.9, 0.2, MDA_Y + 0.16), (-5.35, 0.75, CORE_Y + 4.45)):
@@ -360,22 +406,24 @@ def awakey_cell():
     cell.insert(db.CellInstArray(half.cell_index(), db.Trans(db.Trans.M90)))
     cell.insert(db.CellInstArray(core().cell_index(), db.Trans(0, nm(CORE_Y))))
 
-    # fuse: FB pad, the met2 neck under the resistor marker, FT pad under the HT strap
-    # 54 via2 join the FB pad to the FB straps, 25.9 mA at 0.48 mA a cut (tlef via2 average)
-    box(cell, "met2", -1.3, 13.6, 1.3, NECK_Y)
-    box(cell, "met3", -1.4, FB_STRAPS[0][0], 1.4, FB_STRAPS[1][1])
-    cuts(cell, "via2", -1.215, FB_STRAPS[0][0] + 0.085, 1.215, FB_STRAPS[1][1] - 0.085)
+    # FB pad, joined to the FB straps by a via2 field
+    box(cell, "met2", -FB_PAD_X, FB_PAD_Y, FB_PAD_X, NECK_Y)
+    box(cell, "met3", -FB_PAD_X, FB_PAD_Y, FB_PAD_X, FB_TOP)
+    cuts(cell, "via2", -FB_PAD_X + 0.085, FB_PAD_Y + 0.085, FB_PAD_X - 0.085, FB_TOP - 0.085)
+
+    # fuse neck under the resistor marker
     box(cell, "met2", -NECK_W / 2, NECK_Y, NECK_W / 2, NECK_Y + NECK_L)
     box(cell, "met2res", -NECK_W / 2, NECK_Y, NECK_W / 2, NECK_Y + NECK_L)
-    ft_y = NECK_Y + NECK_L
-    box(cell, "met2", -1.4, ft_y, 1.4, ft_y + 5.3)
-    cuts(cell, "via2", -1.315, ft_y + 0.085, 1.315, ft_y + 5.215)  # 91 via2, 43.7 mA at 0.48 mA a cut
+
+    # FT pad under the HT strap
+    box(cell, "met2", -FT_PAD_X, NECK_Y + NECK_L, FT_PAD_X, HT_Y2)
+    cuts(cell, "via2", -FT_PAD_X + 0.085, HT_Y1 + 0.085, FT_PAD_X - 0.085, HT_Y2 - 0.085)
 
     # read bitline bar and column wires
-    box(cell, "met1", -2.35, BL_Y - 0.15, 5.91, BL_Y + 0.15)
-    box(cell, "met2", 5.71, 0, 5.85, HT_Y1 - 0.4)
-    via1(cell, 5.78, BL_Y, upright=True)
-    box(cell, "met2", -5.85, 0, -5.71, HT_Y1 - 0.4)
+    box(cell, "met1", READ_X, BL_Y - 0.15, 5.91, BL_Y + 0.15)
+    via1(cell, COLUMN_X, BL_Y, upright=True)
+    for x in (-COLUMN_X, COLUMN_X):
+        box(cell, "met2", x - 0.07, 0, x + 0.07, GROUP_H)
 
     # discharge device MDA beside the left DA riser
     y = MDA_Y
@@ -394,7 +442,7 @@ def awakey_cell():
     box(cell, "li", -5.865, y - 0.085, -4.2, y + 0.085)
     box(cell, "mcon", -5.865, y - 0.085, -5.695, y + 0.085)
     box(cell, "met1", -5.925, y - 0.145, -5.635, y + 0.145)
-    via1(cell, -5.78, y, upright=True)
+    via1(cell, -COLUMN_X, y, upright=True)
     y = CORE_Y - 1.61
     box(cell, "li", 4.2, y - 0.085, 4.535, y + 0.085)
     box(cell, "mcon", 4.365, y - 0.085, 4.535, y + 0.085)
@@ -405,139 +453,177 @@ def awakey_cell():
 
 # Program header and pull-up
 #
-# Drawn with its 20 fingers upright and placed turned by 90 degrees, so the fingers run along the group. Every
-# source and drain stripe carries met1 and met2. Straps of met3 and met4 across the fingers alternate drain (down
-# into the HT strap) and source (up into the VDD band).
+# Four segments of 20 fingers, one above each cell between its column wires. Each is drawn upright and placed
+# turned by 90 degrees, so its met1 and met2 stripes run along the group and stop short of the column wires.
+# Straps of met3 and met4 across the fingers alternate source (up into the VDD band) and drain (down into the HT
+# strap); a met1 line under the segments joins their gate bars.
 
-HEADER_W, HEADER_NF = 35.0, 20
-# Each drain strap collects exactly 7 um of every finger, 18.7 mA of the 93.3 mA peak. met3 and met4, 2.6 um
-# each: 35.4 mA at 6.8 mA/um (DCCURRENTDENSITY AVERAGE of met3 and met4 in sky130_fd_sc_hd__nom.tlef)
-DRAIN_STRAPS = [(3.5 + 7 * k - 1.3, 3.5 + 7 * k + 1.3) for k in range(5)]
-SOURCE_STRAPS = [(0.0, 1.3)] + [(7 * k - 1.3, 7 * k + 1.3) for k in range(1, 5)] + [(33.7, 35.0)]
-HEADER_X, HEADER_Y = 41.5, 25.3
-# met3 and met4, 7.2 um each: 97.9 mA at 6.8 mA/um (tlef met3 and met4 average) for the 93.3 mA group peak
-VDD_Y1, VDD_Y2 = HEADER_Y + 11.0, HEADER_Y + 18.2
+SEGMENT_W, SEGMENT_NF, SEGMENTS = 8.75, 20, 4
+SOURCE_STRAPS = [(0.0, 1.19), (3.78, 4.97), (7.56, 8.75)]
+DRAIN_STRAPS = [(1.59, 3.38), (5.37, 7.16)]
+HEADER_Y = HT_Y2 + 0.6
+HDRB_Y = HEADER_Y - 0.6
+PULL_Y = HEADER_Y + 10.3
+VDD_Y1 = HEADER_Y + 11.7
+VDD_Y2 = VDD_Y1 + 7.5
 
 
-def header():
-    cell = layout.create_cell("awakey_header")
+def header_segment():
+    cell = layout.create_cell("awakey_header_segment")
 
-    # 700 um in 20 fingers. Stripes are met1 and met2, 0.29 um each, good for 1.6 mA at 2.8 mA/um (tlef average),
-    # and carry at most 0.59 mA, collected over the 2.2 um of finger outside a strap
-    stripes = fingers(cell, "p", 0, 0, HEADER_W, 0.15, HEADER_NF)
+    # fingers and gate bars, the bars reaching down to the HDRB line
+    stripes = fingers(cell, "p", 0, 0, SEGMENT_W, 0.15, SEGMENT_NF)
     right = stripes[-1] + 0.145
-    for y in (-0.465, HEADER_W + 0.465):
-        extend_gates(cell, stripes, 0.15, min(y, HEADER_W / 2), max(y, HEADER_W / 2))
+    for y in (-0.465, SEGMENT_W + 0.465):
+        extend_gates(cell, stripes, 0.15, min(y, SEGMENT_W / 2), max(y, SEGMENT_W / 2))
         gate_bar(cell, stripes, y)
+        box(cell, "met1", HDRB_Y - HEADER_Y - 0.15, y - 0.145, stripes[0] + 0.145, y + 0.145)
 
-    # well tie along the fingers, taken to VDD through the source straps
-    box(cell, "tap", right + 0.31, 0, right + 0.71, HEADER_W + 3.0)
-    box(cell, "nsdm", right + 0.185, -0.125, right + 0.835, HEADER_W + 3.125)
+    # well tie along the last stripe, taken to VDD through the source straps
     tap_x = right + 0.51
-    contact_stripe(cell, tap_x, 0, HEADER_W + 3.0)
-    cuts(cell, "mcon", tap_x - 0.085, 0.11, tap_x + 0.085, HEADER_W + 2.89)
-    box(cell, "met1", tap_x - 0.145, 0, tap_x + 0.145, HEADER_W + 3.0)
-    cuts(cell, "via1", tap_x - 0.075, 0.1, tap_x + 0.075, HEADER_W + 2.9)
-    box(cell, "met2", tap_x - 0.145, 0, tap_x + 0.145, HEADER_W + 3.0)
-    box(cell, "nwell", -0.6, -1.2, right + 1.1, HEADER_W + 3.4)
+    box(cell, "tap", right + 0.31, 0, right + 0.71, SEGMENT_W)
+    box(cell, "nsdm", right + 0.185, -0.125, right + 0.835, SEGMENT_W + 0.125)
+    contact_stripe(cell, tap_x, 0, SEGMENT_W)
+    cuts(cell, "mcon", tap_x - 0.085, 0.11, tap_x + 0.085, SEGMENT_W - 0.11)
+    box(cell, "met1", tap_x - 0.145, 0, tap_x + 0.145, SEGMENT_W)
+    cuts(cell, "via1", tap_x - 0.075, 0.1, tap_x + 0.075, SEGMENT_W - 0.1)
+    box(cell, "met2", tap_x - 0.145, 0, tap_x + 0.145, SEGMENT_W)
 
     # drain and source straps
     for y1, y2 in DRAIN_STRAPS:
         for layer in ("met3", "met4"):
-            box(cell, layer, -0.8, y1, right, y2)
+            box(cell, layer, HT_Y2 - 0.5 - HEADER_Y, y1, right, y2)
         cuts(cell, "via3", 0.09, y1 + 0.09, right - 0.09, y2 - 0.09)
         for x in stripes[1::2]:
             strap_vias(cell, "via2", x, y1, y2)
     for y1, y2 in SOURCE_STRAPS:
         for layer in ("met3", "met4"):
-            box(cell, layer, -0.2, y1, VDD_Y1 - HEADER_Y + 0.3, y2)
-        cuts(cell, "via3", 0.09, y1 + 0.09, right - 0.09, y2 - 0.09)
+            box(cell, layer, -0.2, y1, VDD_Y1 + 0.5 - HEADER_Y, y2)
+        cuts(cell, "via3", 0.09, y1 + 0.09, VDD_Y1 - HEADER_Y - 0.09, y2 - 0.09)
         for x in stripes[0::2] + [tap_x]:
             strap_vias(cell, "via2", x, y1, y2)
+    return cell
 
-    # pull-up MPU beyond the gate bar, drain to HT and source to the well tie
-    pull_x, pull_y = right - 1.3, HEADER_W + 1.6
-    pull = fingers(cell, "p", pull_x, pull_y, 0.84, 0.15, 1, via=False)
-    box(cell, "poly", pull[0] + 0.145, pull_y + 0.84, pull[1] - 0.145, pull_y + 1.3)
-    poly_contact(cell, (pull[0] + pull[1]) / 2, pull_y + 1.3)
-    box(cell, "mcon", (pull[0] + pull[1]) / 2 - 0.085, pull_y + 1.215, (pull[0] + pull[1]) / 2 + 0.085, pull_y + 1.385)
-    box(cell, "met1", (pull[0] + pull[1]) / 2 - 0.145, pull_y + 1.155, (pull[0] + pull[1]) / 2 + 0.145, pull_y + 1.445)
-    box(cell, "li", pull[1], pull_y + 0.335, tap_x, pull_y + 0.505)
-    box(cell, "via1", pull[0] - 0.075, pull_y + 0.345, pull[0] + 0.075, pull_y + 0.495)
-    box(cell, "met2", pull[0] - 0.145, pull_y, pull[0] + 0.145, pull_y + 0.84)
-    cuts(cell, "via2", pull[0] - 0.1, pull_y + 0.085, pull[0] + 0.1, pull_y + 0.755)
-    box(cell, "met3", -0.8, pull_y - 0.1, pull[0] + 0.2, pull_y + 0.94)
-    return cell, (pull[0] + pull[1]) / 2, pull_y + 1.3
+
+def pull_up(cell, x0, tap_y):
+    """MPU upright at x0 above the segments: drain up to the met3 strap over it, source to the well tie."""
+    pull = fingers(cell, "p", x0, PULL_Y, 0.84, 0.15, 1, via=False)
+    gate_x = (pull[0] + pull[1]) / 2
+    box(cell, "poly", gate_x - 0.075, PULL_Y + 0.84, gate_x + 0.075, PULL_Y + 1.3)
+    poly_contact(cell, gate_x, PULL_Y + 1.3)
+    box(cell, "mcon", gate_x - 0.085, PULL_Y + 1.215, gate_x + 0.085, PULL_Y + 1.385)
+    box(cell, "met1", gate_x - 0.145, PULL_Y + 1.155, gate_x + 0.145, PULL_Y + 1.445)
+    box(cell, "li", pull[1] - 0.085, tap_y - 0.085, pull[1] + 0.085, PULL_Y + 0.42)
+    box(cell, "via1", pull[0] - 0.075, PULL_Y + 0.125, pull[0] + 0.075, PULL_Y + 0.275)
+    box(cell, "met2", pull[0] - 0.145, PULL_Y, pull[0] + 0.145, PULL_Y + 0.84)
+    box(cell, "via2", pull[0] - 0.1, PULL_Y + 0.5, pull[0] + 0.1, PULL_Y + 0.7)
+    return gate_x, PULL_Y + 1.3
 
 
 # Header group
 #
-# Four cells mirrored in pairs, so like column wires and supply collectors meet at every shared edge. Group lines
-# run along the bottom on met1; the VSSP band (met4) lies over the cells, the HT strap (met3 and met4) between the
-# cells and the header, and the VDD band (met3 and met4) above the header.
+# Four cells at a 12 um pitch inside a 49 um frame, mirrored in pairs, so like column wires and supply
+# collectors meet at every shared edge. Every row line and band runs from the left edge of the frame to the
+# right, and the supply risers lie on the side edges, so groups abut in x and y with no wiring between them.
 
 CELL_PITCH = 12.0
-GROUP_W = 4 * CELL_PITCH
-VSSP_Y1, VSSP_Y2 = 0.5, 17.6  # met4, 17.1 um: 116 mA at 6.8 mA/um (tlef met4 average) for the 93.3 mA peak
+LEFT_MARGIN, RIGHT_MARGIN = 0.5, 0.95
+GROUP_W = LEFT_MARGIN + 4 * CELL_PITCH + RIGHT_MARGIN
+GROUP_H = VDD_Y2
+CENTRES = [LEFT_MARGIN + (index + 0.5) * CELL_PITCH for index in range(4)]
+VSSP_Y1 = 0.5
 LINES = {"VSS": 0.35, "PWSB": 0.9, "VDD": 1.45}
+HT_MARGIN = 0.3
+RISER_W = 0.4
+
+
+def body(top):
+    """Draw the group into top, without port labels."""
+    unit = awakey_cell()
+    for index, x in enumerate(CENTRES):
+        turn = db.Trans(db.Trans.M90 if index % 2 else db.Trans.R0, nm(x), 0)
+        top.insert(db.CellInstArray(unit.cell_index(), turn))
+
+    # row lines and word line
+    for y in list(LINES.values()) + [WL_Y]:
+        box(top, "met1", 0, y - 0.15, GROUP_W, y + 0.15)
+
+    # VSSP band
+    box(top, "met4", 0, VSSP_Y1, GROUP_W, FB_TOP)
+
+    # HT strap, clear of the neighbouring groups' straps
+    for layer in ("met3", "met4"):
+        box(top, layer, HT_MARGIN, HT_Y1, GROUP_W - HT_MARGIN, HT_Y2)
+    cuts(top, "via3", HT_MARGIN + 0.09, HT_Y1 + 0.09, GROUP_W - HT_MARGIN - 0.09, HT_Y2 - 0.09)
+
+    # header segments over the cells, their gate line and one n-well
+    segment = header_segment()
+    for x in CENTRES:
+        top.insert(db.CellInstArray(segment.cell_index(), db.Trans(1, False, nm(x + SEGMENT_W / 2), nm(HEADER_Y))))
+    reach = SEGMENT_W / 2 + 0.61
+    box(top, "met1", CENTRES[0] - reach, HDRB_Y - 0.15, CENTRES[-1] + reach, HDRB_Y + 0.15)
+    box(top, "nwell", 0, HEADER_Y - 0.6, GROUP_W, VDD_Y1)
+
+    # pull-up on the last segment's first drain strap, which is carried up over it
+    y1, y2 = DRAIN_STRAPS[0]
+    strap_x1, strap_x2 = CENTRES[-1] + SEGMENT_W / 2 - y2, CENTRES[-1] + SEGMENT_W / 2 - y1
+    tap_y = HEADER_Y + SEGMENT_NF * 0.44 + 0.29 + 0.51
+    pull = pull_up(top, (strap_x1 + strap_x2) / 2 - 0.145, tap_y)
+    for layer in ("met3", "met4"):
+        box(top, layer, strap_x1, HEADER_Y, strap_x2, PULL_Y + 0.94)
+
+    # VDD band
+    for layer in ("met3", "met4"):
+        box(top, layer, 0, VDD_Y1, GROUP_W, VDD_Y2)
+    cuts(top, "via3", 0.15, VDD_Y1 + 0.09, GROUP_W - 0.15, VDD_Y2 - 0.15)
+
+    # risers merging with the neighbours' own: VDD on the left edge, VSS and VSSP on the right
+    box(top, "met2", 0, 0, RISER_W, GROUP_H)
+    via1(top, RISER_W / 2, LINES["VDD"], upright=True)
+    cuts(top, "via2", RISER_W / 2 - 0.1, VDD_Y1 + 0.085, RISER_W / 2 + 0.1, VDD_Y2 - 0.2)
+    x = GROUP_W - RISER_W / 2
+    box(top, "met2", GROUP_W - RISER_W, 0, GROUP_W, GROUP_H)
+    for y1, y2 in VSSP_STRAPS:
+        box(top, "met3", GROUP_W - RIGHT_MARGIN, y1, GROUP_W, y2)
+        cuts(top, "via2", x - 0.1, y1 + 0.085, x + 0.1, y2 - 0.085)
+    x = GROUP_W - RIGHT_MARGIN + 0.12
+    box(top, "met2", x - 0.07, 0, x + 0.07, GROUP_H)
+    box(top, "met2", x - 0.06, LINES["VSS"] - 0.16, x + 0.2, LINES["VSS"] + 0.16)
+    box(top, "via1", x + 0.065 - 0.075, LINES["VSS"] - 0.075, x + 0.065 + 0.075, LINES["VSS"] + 0.075)
+    box(top, "boundary", 0, 0, GROUP_W, GROUP_H)
+    return pull
+
+
+def labels(pull):
+    """Every port of the group and the Q and QB probes, as (layer, name, x, y) in the group's frame."""
+    found = [
+        ("met3", "VDD", GROUP_W / 2, (VDD_Y1 + VDD_Y2) / 2),
+        ("met1", "VSS", GROUP_W / 2, LINES["VSS"]),
+        ("met4", "VSSP", GROUP_W / 2, (VSSP_Y1 + FB_TOP) / 2),
+        ("met1", "PWSB", GROUP_W / 2, LINES["PWSB"]),
+        ("met1", "WL", GROUP_W / 2, WL_Y),
+        ("met3", "HT", GROUP_W / 2, (HT_Y1 + HT_Y2) / 2),
+        ("met1", "HDRB", GROUP_W / 2, HDRB_Y),
+        ("met1", "PUB", pull[0], pull[1]),
+    ]
+    for index, x in enumerate(CENTRES):
+        side = -1 if index % 2 else 1
+        found += [
+            ("met2", f"BL{index}", x + side * COLUMN_X, 5.0),
+            ("met2", f"IN_LOW{index}", x - side * COLUMN_X, 5.0),
+            ("met2", f"FB{index}", x, (FB_PAD_Y + FB_TOP) / 2),
+            ("li", f"X{index}/Q", x - side * 0.78, CORE_Y),
+            ("li", f"X{index}/QB", x + side * 0.78, CORE_Y),
+        ]
+    return found
 
 
 def group(path):
     top = layout.create_cell("awakey_group")
-    unit = awakey_cell()
-    centres = []
-    for index in range(4):
-        x = (index + 0.5) * CELL_PITCH
-        mirrored = index % 2 == 1
-        turn = db.Trans(db.Trans.M90 if mirrored else db.Trans.R0, nm(x), 0)
-        top.insert(db.CellInstArray(unit.cell_index(), turn))
-        centres.append((x, -1 if mirrored else 1))
-
-    # group lines and word line
-    for name, y in LINES.items():
-        left, right = (-1.0, GROUP_W + 1.0) if name == "VDD" else (0, GROUP_W)
-        box(top, "met1", left, y - 0.15, right, y + 0.15)
-    box(top, "met1", 0, WL_Y - 0.15, GROUP_W, WL_Y + 0.15)
-
-    # VSSP band
-    box(top, "met4", 0, VSSP_Y1, GROUP_W, VSSP_Y2)
-
-    # HT strap
-    box(top, "met3", 0, HT_Y1, GROUP_W, HT_Y2)
-    box(top, "met4", 0, HT_Y1, GROUP_W, HT_Y2)
-    cuts(top, "via3", 0.09, HT_Y1 + 0.09, GROUP_W - 0.09, HT_Y2 - 0.09)
-
-    # header, pull-up and VDD band
-    unit_header, pull_x, pull_y = header()
-    top.insert(db.CellInstArray(unit_header.cell_index(), db.Trans(1, False, nm(HEADER_X), nm(HEADER_Y))))
-    box(top, "met3", -1.0, VDD_Y1, GROUP_W + 1.0, VDD_Y2)
-    box(top, "met4", -1.0, VDD_Y1, GROUP_W + 1.0, VDD_Y2)
-    cuts(top, "via3", -0.91, VDD_Y1 + 0.09, GROUP_W + 0.91, VDD_Y2 - 0.09)
-
-    # VDD risers from the group line to the VDD band
-    for x in (-0.75, GROUP_W + 0.75):
-        box(top, "met2", x - 0.15, LINES["VDD"] - 0.15, x + 0.15, VDD_Y1 + 1.0)
-        via1(top, x, LINES["VDD"], upright=True)
-        cuts(top, "via2", x - 0.1, VDD_Y1 + 0.085, x + 0.1, VDD_Y1 + 0.915)
-
-    # ports
-    label(top, "met3", "VDD", GROUP_W / 2, (VDD_Y1 + VDD_Y2) / 2)
-    label(top, "met1", "VSS", GROUP_W / 2, LINES["VSS"])
-    label(top, "met4", "VSSP", GROUP_W / 2, (VSSP_Y1 + VSSP_Y2) / 2)
-    label(top, "met1", "PWSB", GROUP_W / 2, LINES["PWSB"])
-    label(top, "met1", "WL", GROUP_W / 2, WL_Y)
-    label(top, "met3", "HT", GROUP_W / 2, (HT_Y1 + HT_Y2) / 2)
-    label(top, "met1", "HDRB", HEADER_X + 0.465, HEADER_Y + 4.5)
-    label(top, "met1", "PUB", HEADER_X - pull_y, HEADER_Y + pull_x)
-    for index, (x, side) in enumerate(centres):
-        label(top, "met2", f"BL{index}", x + side * 5.78, 5.0)
-        label(top, "met2", f"IN_LOW{index}", x - side * 5.78, 5.0)
-        label(top, "met2", f"FB{index}", x, 15.5)
-        label(top, "li", f"X{index}/Q", x - side * 0.78, CORE_Y)
-        label(top, "li", f"X{index}/QB", x + side * 0.78, CORE_Y)
-    box(top, "boundary", -1.0, 0, GROUP_W + 1.0, VDD_Y2)
-
-    os.makedirs(os.path.dirname(path), exist_ok=True)
+    pull = body(top)
+    for layer, name, x, y in labels(pull):
+        label(top, layer, name, x, y)
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     layout.write(path)
     return top
 

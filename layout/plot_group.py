@@ -1,4 +1,4 @@
-# Awakey header group picture
+# Awakey header group and tile pictures
 
 import os
 import sys
@@ -37,8 +37,9 @@ while not layers.at_end():
     layers.next()
 view.zoom_fit()
 
-# Write the picture
-view.save_image(target, 900, 760)
+# Write the picture at the layout's aspect, 900 pixels wide
+area = view.cellview(0).layout().top_cell().dbbox()
+view.save_image(target, 900, int(900 * area.height() / area.width()) + 20)
 size = os.path.getsize(target)
 print(f"plot_group: {size} bytes")
 if size > LIMIT:

@@ -47,7 +47,7 @@ def wire_areas(path):
         for name in net.name.split(","):
             if "/" not in name:
                 continue
-            cell, node = name.split("/", 1)
+            cell, node = name.rsplit("/", 1)
             if node not in ("Q", "QB"):
                 continue
             if node in areas.get(cell, {}):

@@ -13,7 +13,7 @@ FUSE_MARKER = (69, 13)
 NECK = (0.14, 1.4)
 
 # Asymmetries the cell is drawn with: the IN_LOW and BL column taps, the BL bar and the one MDA device
-CELL_EXCEPTIONS = [(-6.0, 0.0, -5.49, 20.0), (5.49, 0.0, 6.0, 20.0), (-6.0, 17.55, 6.0, 17.95),
+CELL_EXCEPTIONS = [(-6.0, 0.0, -5.49, 50.0), (5.49, 0.0, 6.0, 50.0), (-6.0, 22.55, 6.0, 22.95),
                    (-4.6, 10.9, -3.3, 11.8), (3.3, 10.9, 4.6, 11.8)]
 
 failures = 0
