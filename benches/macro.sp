@@ -25,32 +25,33 @@ ACLK cntl d_clk clock
 * power-up noise, an estimate from .noise: ngspice's transient devices are silent, so a
 * near-balanced cell would power up the same way every time and a retry could never blow it.
 * Each simulated cell gets a current from QB into Q, a new Gaussian draw every 100 ns clock
-* period, repeated from the run's seed (trrandom). Sigma 42 nA: the pair's 1.45 mV .noise
-* estimate at tt (model bench) over the 34.4 mV that 1 uA into Q moves the flip point (the
-* offset bench with a DC current added, at tt; doc/macro_timing.md).
-INOISE0 xarray.xg_7_0.x0_qb xarray.xg_7_0.x0_q dc 0 trrandom(2 100n 0 42n 0)
-INOISE1 xarray.xg_7_0.x1_qb xarray.xg_7_0.x1_q dc 0 trrandom(2 100n 0 42n 0)
-INOISE2 xarray.xg_7_0.x2_qb xarray.xg_7_0.x2_q dc 0 trrandom(2 100n 0 42n 0)
-INOISE3 xarray.xg_7_0.x3_qb xarray.xg_7_0.x3_q dc 0 trrandom(2 100n 0 42n 0)
-INOISE4 xarray.xg_7_1.x0_qb xarray.xg_7_1.x0_q dc 0 trrandom(2 100n 0 42n 0)
-INOISE5 xarray.xg_7_1.x1_qb xarray.xg_7_1.x1_q dc 0 trrandom(2 100n 0 42n 0)
-INOISE6 xarray.xg_7_1.x2_qb xarray.xg_7_1.x2_q dc 0 trrandom(2 100n 0 42n 0)
-INOISE7 xarray.xg_7_1.x3_qb xarray.xg_7_1.x3_q dc 0 trrandom(2 100n 0 42n 0)
-INOISE8 xarray.xg_7_2.x0_qb xarray.xg_7_2.x0_q dc 0 trrandom(2 100n 0 42n 0)
-INOISE9 xarray.xg_7_2.x1_qb xarray.xg_7_2.x1_q dc 0 trrandom(2 100n 0 42n 0)
-INOISE10 xarray.xg_7_2.x2_qb xarray.xg_7_2.x2_q dc 0 trrandom(2 100n 0 42n 0)
-INOISE11 xarray.xg_7_2.x3_qb xarray.xg_7_2.x3_q dc 0 trrandom(2 100n 0 42n 0)
-INOISE12 xarray.xg_7_3.x0_qb xarray.xg_7_3.x0_q dc 0 trrandom(2 100n 0 42n 0)
-INOISE13 xarray.xg_7_3.x1_qb xarray.xg_7_3.x1_q dc 0 trrandom(2 100n 0 42n 0)
-INOISE14 xarray.xg_7_3.x2_qb xarray.xg_7_3.x2_q dc 0 trrandom(2 100n 0 42n 0)
-INOISE15 xarray.xg_7_3.x3_qb xarray.xg_7_3.x3_q dc 0 trrandom(2 100n 0 42n 0)
-INOISE16 xarray.xc_0.qb xarray.xc_0.q dc 0 trrandom(2 100n 0 42n 0)
-INOISE17 xarray.xc_1.qb xarray.xc_1.q dc 0 trrandom(2 100n 0 42n 0)
-INOISE18 xarray.xc_2.qb xarray.xc_2.q dc 0 trrandom(2 100n 0 42n 0)
-INOISE19 xarray.xc_3.qb xarray.xc_3.q dc 0 trrandom(2 100n 0 42n 0)
-INOISE20 xarray.xc_4.qb xarray.xc_4.q dc 0 trrandom(2 100n 0 42n 0)
-INOISE21 xarray.xc_5.qb xarray.xc_5.q dc 0 trrandom(2 100n 0 42n 0)
-INOISE22 xarray.xc_6.qb xarray.xc_6.q dc 0 trrandom(2 100n 0 42n 0)
+* period, repeated from the run's seed (trrandom). Sigma 18.7 nA: the pair's 1.48 mV .noise
+* estimate at tt (model bench) over the 79.2 mV that a DC 1 uA from QB into Q moves the flip
+* point of the gate-series offset source (OFFSET_BIAS_UA=1 bash benches/offset/run.sh group,
+* through signoff sim, at tt on the extracted group).
+INOISE0 xarray.xg_7_0.x0_qb xarray.xg_7_0.x0_q dc 0 trrandom(2 100n 0 18.7n 0)
+INOISE1 xarray.xg_7_0.x1_qb xarray.xg_7_0.x1_q dc 0 trrandom(2 100n 0 18.7n 0)
+INOISE2 xarray.xg_7_0.x2_qb xarray.xg_7_0.x2_q dc 0 trrandom(2 100n 0 18.7n 0)
+INOISE3 xarray.xg_7_0.x3_qb xarray.xg_7_0.x3_q dc 0 trrandom(2 100n 0 18.7n 0)
+INOISE4 xarray.xg_7_1.x0_qb xarray.xg_7_1.x0_q dc 0 trrandom(2 100n 0 18.7n 0)
+INOISE5 xarray.xg_7_1.x1_qb xarray.xg_7_1.x1_q dc 0 trrandom(2 100n 0 18.7n 0)
+INOISE6 xarray.xg_7_1.x2_qb xarray.xg_7_1.x2_q dc 0 trrandom(2 100n 0 18.7n 0)
+INOISE7 xarray.xg_7_1.x3_qb xarray.xg_7_1.x3_q dc 0 trrandom(2 100n 0 18.7n 0)
+INOISE8 xarray.xg_7_2.x0_qb xarray.xg_7_2.x0_q dc 0 trrandom(2 100n 0 18.7n 0)
+INOISE9 xarray.xg_7_2.x1_qb xarray.xg_7_2.x1_q dc 0 trrandom(2 100n 0 18.7n 0)
+INOISE10 xarray.xg_7_2.x2_qb xarray.xg_7_2.x2_q dc 0 trrandom(2 100n 0 18.7n 0)
+INOISE11 xarray.xg_7_2.x3_qb xarray.xg_7_2.x3_q dc 0 trrandom(2 100n 0 18.7n 0)
+INOISE12 xarray.xg_7_3.x0_qb xarray.xg_7_3.x0_q dc 0 trrandom(2 100n 0 18.7n 0)
+INOISE13 xarray.xg_7_3.x1_qb xarray.xg_7_3.x1_q dc 0 trrandom(2 100n 0 18.7n 0)
+INOISE14 xarray.xg_7_3.x2_qb xarray.xg_7_3.x2_q dc 0 trrandom(2 100n 0 18.7n 0)
+INOISE15 xarray.xg_7_3.x3_qb xarray.xg_7_3.x3_q dc 0 trrandom(2 100n 0 18.7n 0)
+INOISE16 xarray.xc_0.qb xarray.xc_0.q dc 0 trrandom(2 100n 0 18.7n 0)
+INOISE17 xarray.xc_1.qb xarray.xc_1.q dc 0 trrandom(2 100n 0 18.7n 0)
+INOISE18 xarray.xc_2.qb xarray.xc_2.q dc 0 trrandom(2 100n 0 18.7n 0)
+INOISE19 xarray.xc_3.qb xarray.xc_3.q dc 0 trrandom(2 100n 0 18.7n 0)
+INOISE20 xarray.xc_4.qb xarray.xc_4.q dc 0 trrandom(2 100n 0 18.7n 0)
+INOISE21 xarray.xc_5.qb xarray.xc_5.q dc 0 trrandom(2 100n 0 18.7n 0)
+INOISE22 xarray.xc_6.qb xarray.xc_6.q dc 0 trrandom(2 100n 0 18.7n 0)
 
 * state of each simulated cell, Q above QB, for the expected key; the header groups are their
 * extracted layout, whose inner nets are named x0_q, and the column's cells their schematic

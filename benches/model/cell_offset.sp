@@ -1,6 +1,6 @@
 Awakey model blocks: systematic offset and power-up noise of the cell
 .include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
+.include $OFFSET_NETLIST
 .include $ROOT/benches/include/fuse.sp
 
 * supplies
@@ -31,26 +31,8 @@ XF1 ht fb1 rb awakey_fuse
 XF2 ht fb2 rb awakey_fuse
 XF3 ht fb3 rb awakey_fuse
 
-* offset fixture on Q and QB
-* The fixture holds Q and QB at +-dV/2 until PWSB is below 0.25 V, where the discharge
-* devices are nearly off, then lets go; it is a probe of the bench, not part of the cell.
-.model release sw vt=0.25 vh=0.01 ron=10 roff=1e13
-VQ0 oq0 0 0
-VB0 ob0 0 0
-S0Q xdut.x0_q oq0 pwsb 0 release
-S0B xdut.x0_qb ob0 pwsb 0 release
-VQ1 oq1 0 0
-VB1 ob1 0 0
-S1Q xdut.x1_q oq1 pwsb 0 release
-S1B xdut.x1_qb ob1 pwsb 0 release
-VQ2 oq2 0 0
-VB2 ob2 0 0
-S2Q xdut.x2_q oq2 pwsb 0 release
-S2B xdut.x2_qb ob2 pwsb 0 release
-VQ3 oq3 0 0
-VB3 ob3 0 0
-S3Q xdut.x3_q oq3 pwsb 0 release
-S3B xdut.x3_qb ob3 pwsb 0 release
+* The netlist is a copy (benches/offset/inject.py) with a DC source in series with the gate
+* of each cell's Q inverter, so nothing outside the cells touches Q or QB during power-up.
 
 * powered cell for the noise estimate, QB held by the fixture so that Q is one inverter of the pair
 XN vdd vcn 0 vssp low low bln vdd vdd htn htn awakey_cell
@@ -58,46 +40,70 @@ RBLN bln 0 1k
 RHTN htn 0 1meg
 Vhold xn.qb 0 DC 0.9 AC 1
 
-.options bypass=1
+* Tighten reltol from 1e-3 to 1e-5. At the default the step control leaves about a millivolt
+* of error in Q - QB during the fast power-up, and at ff_hot the decision then changes back
+* and forth as the offset source moves by 1 mV.
+.options bypass=1 reltol=1e-5
 .tran 20p 40n 0 0.1n
 .control
 set num_threads=1
-save v(xn.q) v(xn.qb) v(pwsb) v(xdut.x0_q) v(xdut.x0_qb) v(xdut.x1_q) v(xdut.x1_qb) v(xdut.x2_q) v(xdut.x2_qb) v(xdut.x3_q) v(xdut.x3_qb)
+save v(xn.q) v(xn.qb) v(pwsb) v(vdd) v(xdut.x0_q) v(xdut.x0_qb) v(xdut.x1_q) v(xdut.x1_qb) v(xdut.x2_q) v(xdut.x2_qb) v(xdut.x3_q) v(xdut.x3_qb)
 
-* bisect each cell on dV = Q - QB over +-100 mV
-let lo = vector(4)*0 - 0.1
-let hi = vector(4)*0 + 0.1
-let step = 0
-while step lt 14
-  let mid = (lo + hi)/2
+* Bisect each cell's gate-series source over +-200 mV, in volts. Step -2 runs the low end,
+* which must give Q = 1 in every cell, and step -1 the high end, which must give Q = 0.
+let lo = vector(4)*0 - 0.2
+let hi = vector(4)*0 + 0.2
+let mid = lo
+let d = vector(4)*0
+let step = -2
+while step lt 15
+  if step eq -1
+    let mid = hi
+  end
+  if step ge 0
+    let mid = (lo + hi)/2
+  end
   let k = 0
   while k lt 4
-    let half = mid[k]/2
-    alter vq$&k dc = half
-    alter vb$&k dc = -half
+    let value = mid[k]
+    alter v.xdut.voffset_x{$&k} dc = value
     let k = k + 1
   end
   run
   let n = length(time) - 1
+  let level = 0.5*v(vdd)[n]
   let k = 0
   while k lt 4
-    let d = v(xdut.x{$&k}_q)[n] - v(xdut.x{$&k}_qb)[n]
-    if d gt 0
-      let hi[k] = mid[k]
-    else
-      let lo[k] = mid[k]
-    end
+    let d[k] = v(xdut.x{$&k}_q)[n] - v(xdut.x{$&k}_qb)[n]
     let k = k + 1
+  end
+  if mean(abs(d) lt level) gt 0
+    echo "error: cells undecided at step $&step"
+  end
+  let ones = d gt 0
+  if step eq -2
+    if mean(ones) lt 1
+      echo "error: a cell gives Q = 0 at the low end of the bracket"
+    end
+  end
+  if step eq -1
+    if mean(ones) gt 0
+      echo "error: a cell gives Q = 1 at the high end of the bracket"
+    end
+  end
+  if step ge 0
+    let lo = ones*mid + (1 - ones)*lo
+    let hi = ones*hi + (1 - ones)*mid
   end
   destroy all
   let step = step + 1
 end
 
-* print the pull towards Q = 1, the negated flip point, cell by cell
+* print each cell's flip point, which is its pull towards Q = 1
 let flip = 1000*(lo + hi)/2
 let k = 0
 while k lt 4
-  let pull = -flip[k]
+  let pull = flip[k]
   echo "cell{$&k}_offset_mv = $&pull"
   let k = k + 1
 end

@@ -20,6 +20,7 @@ fail() {
 simulate() {
     local deck="$1"
     sed -e "s|\$SIGNOFF_HEADER|$header|" -e "s|\$SIGNOFF_NETLIST|$netlist|" -e "s|\$ROOT|$root|g" \
+        -e "s|\$OFFSET_NETLIST|$work/offset_netlist.spice|" \
         "$here/$deck.sp" > "$work/$deck.sp"
     echo "running $deck at $corner" >&2
     if ! (cd "$work" && ngspice -b "$deck.sp" > "$deck.log" 2>&1); then
@@ -30,6 +31,11 @@ simulate() {
         fail "$deck reports an error (see $work/$deck.log)"
     fi
 }
+
+# Copy the netlist with a source in series with the Q inverter gate of the group's cells and of awakey_cell
+python3 "$root/benches/offset/inject.py" patch "$netlist" "$work/offset_netlist.spice" \
+    --cell awakey_group:x0 --cell awakey_group:x1 --cell awakey_group:x2 --cell awakey_group:x3 \
+    --cell awakey_cell: > "$work/inject.log" || fail "the offset netlist copy failed"
 
 # Run the blocks and derive the model's parameters
 for deck in read_blocks cell_offset cell_mismatch; do

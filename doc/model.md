@@ -63,8 +63,8 @@ A parameter file holds one `name = value` line for each parameter below. Lines t
 
 | Parameter | Meaning | Source | tt |
 |---|---|---|---|
-| sigma_mv | Mismatch sigma of the pair's flip point | Bisection of 32 cells with the kit's mismatch | 32.56 |
-| systematic0_mv to systematic3_mv | Systematic offset of each group position | Bisection of the nominal extracted group | -0.006, 0.153, 0.128, 0.006 |
+| sigma_mv | Mismatch sigma of the pair's flip point | Bisection of 32 schematic cells with the kit's mismatch | 32.25 |
+| systematic0_mv to systematic3_mv | Systematic offset of each group position | Bisection of the nominal extracted group | -0.031, 0.104, 0.104, -0.031 |
 | noise_mv | Power-up noise sigma, an estimate | .noise of each half of the pair | 1.48 |
 | discharge_ns | Least power-down that clears a cell | Specification of the sequencer | 200 |
 | sae_ns | RE to SAE | Timer | 4.955 |
@@ -84,7 +84,9 @@ The trip resistances come from the selected bitline's level against VREF as SAE 
 
 program_path_ohm is not simulated by the model bench. It sets 11.1 mA at 1.62 V through an intact fuse, the least selected-fuse current that the program bench recorded (ss_cold, schematic), so that the model never blows a fuse that the macro might not.
 
-The noise estimate holds QB of one powered cell at the pair's switching point (0.814 V at tt), so that Q is one inverter of the pair. Its input-referred noise, integrated from 10 MHz to the inverter's unity-gain frequency (3.7 GHz at tt), is 1.03 mV at tt. The two halves are independent, so noise_mv is that figure times the square root of 2.
+Both offsets are flip points of a source in series with one gate of the pair. benches/offset/inject.py copies the netlist and puts a DC source between QB and the gates of the inverter that drives Q (its nfet and pfet, which it finds by their gate on QB and their drain or source on Q). The cell then powers up through its own power gate on the decoder's PWSB edge, with nothing holding Q or QB, and a bisection finds the source value at which the state flips. The source lifts that gate above QB and so pulls Q towards 0, so a cell with a positive flip point powers up to 1 without it. The flip point is therefore the offset towards Q = 1 that the model draws. cell_offset.sp bisects the four cells of the extracted group over +-200 mV in 15 steps (12 uV), and cell_mismatch.sp bisects 32 schematic cells over +-200 mV in 13 steps (49 uV). Each deck fails if a cell is not decided at the end of a run or if either end of the bracket does not give the state it must. The decks run with reltol 1e-5, because at the default of 1e-3 the power-up at ff_hot changes its decision back and forth as the source moves by 1 mV. Before this method the benches held Q and QB apart through switches until PWSB fell below 0.25 V, while the power gate was already conducting, and on the same extracted group that fixture gave sigma_mv 32.56 and systematic offsets of -0.006, 0.140, 0.140 and -0.006 mV at tt (`signoff sim signoff/awakey.toml model --corner tt` on the earlier benches).
+
+The noise estimate holds QB of one powered cell at the pair's switching point (0.814 V at tt), so that Q is one inverter of the pair. Its input-referred noise, integrated from 10 MHz to the inverter's unity-gain frequency (3.7 GHz at tt), is 1.03 mV at tt. The two halves are independent, so noise_mv is that figure times the square root of 2. The macro bench turns the estimate into a current from QB into Q in each simulated cell. A DC 1 uA from QB into Q moves the flip point of the gate-series source by 79.2 mV (77.6 mV for -1 uA, 7.81 mV for 0.1 uA), so 1.48 mV becomes a sigma of 18.7 nA (offset testbench with OFFSET_BIAS_UA set, tt, extracted group).
 
 ## Bench controls
 
@@ -102,17 +104,19 @@ A testbench can set these variables hierarchically. Set them after time 0, becau
 
 The model bench (benches/model/run.sh, a command bench of the configuration) runs at every corner. It simulates three block decks through the corner's header and netlist: read_blocks.sp (pin buffers, timer, decoder, one header driver and group, its column, latch and reference, with the other blocks of the critical row as lumped loads), cell_offset.sp (systematic offset of the group with the decoder's PWSB edge, and the .noise estimate) and cell_mismatch.sp (32 cells with the kit's mismatch at the header's fixed seed). benches/model/parameters.py turns their figures into a parameter file. The model then reads word 2 of row 7 in a field read and word 3 in a margin read in Icarus (tb_access.sv), and the transistor read path of the critical row does the same reads (readpath_access.sp, the netlist of the read path bench). The bench prints model.access_error_pct, the difference of the slowest access times as a share of the transistors' figure, which the specification holds within 15%.
 
-The bench shares no results with other benches and writes no cache. It takes about 6.5 minutes of CPU a corner on one thread.
+The bench shares no results with other benches and writes no cache. It takes about 2.5 minutes a corner on one thread.
 
 | Corner | Model access (ns) | Transistor access (ns) | Error (%) | sigma (mV) | Field trip (ohm) | Margin trip (ohm) |
 |---|---|---|---|---|---|---|
-| tt | 5.915 | 5.915 | 0.005 | 32.6 | 1752 | 3785 |
-| ss_cold | 10.835 | 10.834 | 0.006 | 34.1 | 2034 | 4178 |
-| ff_hot | 3.742 | 3.743 | 0.019 | 34.6 | 1511 | 3371 |
-| sf_hot | 7.381 | 7.385 | 0.054 | 34.0 | 1821 | 3900 |
-| fs_cold | 7.336 | 7.337 | 0.007 | 30.7 | 1579 | 3687 |
+| tt | 5.914 | 5.915 | 0.019 | 32.2 | 1752 | 3785 |
+| ss_cold | 10.838 | 10.842 | 0.041 | 31.9 | 2035 | 4179 |
+| ff_hot | 3.742 | 3.742 | 0.003 | 50.3 | 1510 | 3371 |
+| sf_hot | 7.382 | 7.385 | 0.045 | 33.8 | 1818 | 3899 |
+| fs_cold | 7.337 | 7.335 | 0.022 | 29.0 | 1585 | 3689 |
 
-These figures come from the model and from the block runs, with the header group extracted and the other blocks schematic (run A of the README, `signoff run` of signoff/awakey.toml without its macro bench). The model's access agrees so closely because its delays are measured on the same read path that it is compared with.
+These figures come from the model and from the block runs, with the header group extracted and the other blocks schematic (`signoff sim signoff/awakey.toml model --corner CORNER` at each corner, with the gate-series offset source). Without the node hold the sigma at ff_hot rose from 34.6 mV to 50.3 mV, and the cause was not isolated. PWSB falls fastest there (0.69 ns on the extracted group). Two of its 32 cells flip beyond 120 mV (-159.6 and +129.0 mV), and a sweep of the first with the other cells at 0 V flips between -160 and -150 mV, so the bisection is not fooled by the other cells sitting near their own flip points. The other corners moved by at most 2.2 mV.
+
+The model's access agrees so closely because its delays are measured on the same read path that it is compared with.
 
 ## Key statistics
 
@@ -121,14 +125,14 @@ The key statistics bench (benches/keystats/run.sh) runs the same block decks at 
 | Figure | Meaning | tt |
 |---|---|---|
 | keystats.ones_fraction | Ones at the first power-up, 12,800 cells | 0.503 |
-| keystats.hd_intra_noise_estimate | Fractional Hamming distance between two power-ups of a die, mean of 100 dies | 0.0206 |
+| keystats.hd_intra_noise_estimate | Fractional Hamming distance between two power-ups of a die, mean of 100 dies | 0.0207 |
 | keystats.hd_intra_hardened | The same between the two read-backs after hardening | 0 |
 | keystats.hd_inter_mean | Mean fractional Hamming distance between the hardened keys of two dies, 4,950 pairs | 0.499 |
 | keystats.enroll_errors | Read-back bits that differ from the state at programming | 0 |
 
-The intra-chip distance before hardening rests entirely on the .noise estimate of power-up noise, so treat it as an estimate. These figures come from the model, with parameters from block runs at tt on the extracted group and the schematic periphery (run A of the README).
+The intra-chip distance before hardening rests entirely on the .noise estimate of power-up noise, so treat it as an estimate. These figures come from the model, with parameters from block runs at tt on the extracted group and the schematic periphery (`signoff sim signoff/awakey.toml keystats --corner tt`).
 
-The specification's stretch row holds keystats.hd_inter_mean between 0.48 and 0.52. The model's own row model_ones_fraction holds keystats.ones_fraction between 0.40 and 0.60. With the dummy tri-state TB left out of the cell and the drawn group (the planted fault no_dummy_tristate.patch), the extracted group's systematic offset becomes about 42 mV and the fraction of ones 0.89 at tt, so that row fails.
+The specification's stretch row holds keystats.hd_inter_mean between 0.48 and 0.52. The model's own row model_ones_fraction holds keystats.ones_fraction between 0.40 and 0.60. With the dummy tri-state TB left out of the cell and the drawn group (the planted fault no_dummy_tristate.patch), the extracted group's systematic offset becomes 29.2 to 29.3 mV towards 1 in every cell and the fraction of ones 0.825 at tt, so that row fails (offset and keystats benches at tt on a patched copy).
 
 ## Tests
 
