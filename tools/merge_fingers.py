@@ -1,20 +1,7 @@
 #!/usr/bin/env python3
-"""Merge the parallel fingers of Magic's extraction into one multi-finger device each.
+"""Finger merge of the extracted group."""
 
-Magic extracts every finger of a drawn transistor as its own device. Fingers that share
-model, gate, bulk, length, finger width and the same two diffusion nets are one device in
-parallel: this writes them as one instance with nf fingers, w the sum of their widths and
-ad, as, pd and ps the sums of theirs, as the schematic writes them. Capacitors, resistors
-and every other line pass through unchanged, so the netlist keeps all of Magic's
-capacitance. A simulation of it solves one BSIM4 device, with its inner body nodes, for a
-whole header or MPROG instead of one a finger.
-
-    merge_fingers.py IN.spice OUT.spice
-
-IN is a flat netlist of one subcircuit as `signoff extract` writes it. Any line that it
-can't read fails the run.
-"""
-
+import argparse
 import re
 import sys
 
@@ -34,7 +21,7 @@ def number(text, where):
 
 
 def logical_lines(text):
-    """Join SPICE continuation lines; keep comments and blank lines as they are."""
+    # join continuation lines, keep comments and blank lines
     lines = []
     for raw in text.splitlines():
         if raw.startswith("+"):
@@ -47,11 +34,10 @@ def logical_lines(text):
 
 
 def parse_mos(line):
-    """A kit transistor as (name, d, g, s, b, model, params), or None for any other line."""
     fields = line.split()
     if not fields or fields[0][0] not in "Xx" or len(fields) < 6 or not MOS.match(fields[5]):
         return None
-    name, d, g, s, b, model = fields[:6]
+    name, drain, gate, source, bulk, model = fields[:6]
     params = {}
     for item in fields[6:]:
         if item.count("=") != 1:
@@ -66,19 +52,24 @@ def parse_mos(line):
             raise NetlistError(f"{name}: no {key}")
     if params.get("m", 1) != 1:
         raise NetlistError(f"{name}: a multiplier m is not merged here")
-    return name, d, g, s, b, model, params
+    return name, drain, gate, source, bulk, model, params
 
 
-def merge(text):
+def merge(text, limits=None):
     lines = logical_lines(text)
-    subckts = [i for i, l in enumerate(lines) if l.lower().startswith(".subckt")]
-    ends = [i for i, l in enumerate(lines) if l.lower().startswith(".ends")]
+    subckts = [i for i, line in enumerate(lines) if line.lower().startswith(".subckt")]
+    ends = [i for i, line in enumerate(lines) if line.lower().startswith(".ends")]
     if len(subckts) != 1 or len(ends) != 1 or not subckts[0] < ends[0]:
         raise NetlistError("expected exactly one .subckt ... .ends")
     start, end = subckts[0], ends[0]
+    limits = {net.lower(): most for net, most in (limits or {}).items()}
+    gates_seen = set()
+
+    # group the fingers
     groups = {}
     order = []
     rest = []
+    bundles = {}
     for line in lines[start + 1:end]:
         device = parse_mos(line)
         if device is None:
@@ -86,17 +77,33 @@ def merge(text):
                 raise NetlistError(f"unknown device: '{line}'")
             rest.append(line)
             continue
-        name, d, g, s, b, model, params = device
+        name, drain, gate, source, bulk, model, params = device
+        gates_seen.add(gate.lower())
         nf = params.pop("nf", 1)
         if nf != int(nf) or nf < 1:
             raise NetlistError(f"{name}: nf {nf:g} is not a whole number")
+
         finger_w = params["w"] / nf
-        if d > s:  # one orientation for both diffusions: swap drain and source
-            d, s = s, d
-            for a, c in (("ad", "as"), ("pd", "ps")):
-                params[a], params[c] = params.get(c, 0.0), params.get(a, 0.0)
+        if drain > source:
+            drain, source = source, drain
+            for first, second in (("ad", "as"), ("pd", "ps")):
+                params[first], params[second] = params.get(second, 0.0), params.get(first, 0.0)
         fixed = tuple(sorted((k, v) for k, v in params.items() if k not in SUMMED))
-        key = (model, d, g, s, b, round(finger_w, 6), fixed)
+        key = (model, drain, gate, source, bulk, round(finger_w, 6), fixed)
+
+        # The kit's cards use rbodymod=1, whose body resistors are fixed ohms for each
+        # instance, so a device of nf fingers has nf times the body resistance of its fingers
+        # in parallel, under the whole gate's charge. Fingers on a limited gate are therefore
+        # bundled into devices of at most the given width.
+        most = limits.get(gate.lower())
+        if most is not None:
+            bundle = bundles.setdefault(key, [0])
+            current = groups.get(key + (bundle[0],))
+            if current is not None and current["w"] + params["w"] > most * (1 + 1e-9):
+                bundle[0] += 1
+            key = key + (bundle[0],)
+        else:
+            key = key + (None,)
         if key not in groups:
             groups[key] = {"name": name, "nf": 0, **{k: 0.0 for k in SUMMED}}
             order.append(key)
@@ -104,39 +111,63 @@ def merge(text):
         merged["nf"] += int(nf)
         for k in SUMMED:
             merged[k] += params.get(k, 0.0)
-    out = [l for l in lines[:start] if not l.startswith("*")]
-    out.insert(0, "* generated by tools/merge_fingers.py from Magic's extraction: "
+
+    missing = set(limits) - gates_seen
+    if missing:
+        raise NetlistError(f"no transistor has its gate on {', '.join(sorted(missing))}")
+
+    # write the devices, then every other line
+    out = [line for line in lines[:start] if not line.startswith("*")]
+    options = "".join(f" --width {net}={most:g}" for net, most in sorted(limits.items()))
+    out.insert(0, f"* generated by tools/merge_fingers.py{options} from Magic's extraction: "
                "parallel fingers merged, every other line as extracted")
     out.append(lines[start])
     for key in order:
-        model, d, g, s, b, _, fixed = key
-        m = groups[key]
+        model, drain, gate, source, bulk, _, fixed, _ = key
+        merged = groups[key]
         extra = "".join(f" {k}={v:g}" for k, v in fixed)
-        out.append(f"{m['name']} {d} {g} {s} {b} {model} w={m['w']:.6g}{extra} nf={m['nf']}"
-                   f" ad={m['ad']:.6g} as={m['as']:.6g} pd={m['pd']:.6g} ps={m['ps']:.6g}")
+        out.append(f"{merged['name']} {drain} {gate} {source} {bulk} {model}"
+                   f" w={merged['w']:.6g}{extra} nf={merged['nf']}"
+                   f" ad={merged['ad']:.6g} as={merged['as']:.6g}"
+                   f" pd={merged['pd']:.6g} ps={merged['ps']:.6g}")
     out.extend(rest)
     out.extend(lines[end:])
-    fingers = sum(g["nf"] for g in groups.values())
+    fingers = sum(group["nf"] for group in groups.values())
     return "\n".join(out) + "\n", fingers, len(groups)
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: merge_fingers.py IN.spice OUT.spice", file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(description="Merge the parallel fingers of Magic's extraction.")
+    parser.add_argument("--width", action="append", default=[], metavar="NET=UM",
+                        help="merge the fingers on gate NET into devices of at most UM of width")
+    parser.add_argument("source", help="flat netlist of one subcircuit from signoff extract")
+    parser.add_argument("target", help="merged netlist to write")
+    args = parser.parse_args(argv[1:])
+    limits = {}
+    for item in args.width:
+        net, _, most = item.partition("=")
+        try:
+            most = float(most)
+        except ValueError:
+            most = 0.0
+        if not net or not most > 0 or net.lower() in limits:
+            print(f"merge_fingers: --width wants NET=UM once a net, UM above 0: '{item}'",
+                  file=sys.stderr)
+            return 2
+        limits[net.lower()] = most
     try:
-        with open(argv[1]) as f:
+        with open(args.source) as f:
             text = f.read()
-        result, fingers, devices = merge(text)
+        result, fingers, devices = merge(text, limits)
     except (OSError, NetlistError) as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 1
     if devices == 0:
         print("merge_fingers: no transistor found", file=sys.stderr)
         return 1
-    with open(argv[2], "w") as f:
+    with open(args.target, "w") as f:
         f.write(result)
-    print(f"merged {fingers} fingers into {devices} devices: {argv[2]}")
+    print(f"merged {fingers} fingers into {devices} devices: {args.target}")
     return 0
 
 
