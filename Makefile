@@ -16,23 +16,26 @@ SIGNOFF_JOBS ?= $(shell cores=$$(nproc); mem=$$(awk '/MemTotal/ {print int($$2 /
 	jobs=$$((cores + 4)); cap=$$(((mem - 5000) / 1600)); [ $$cap -lt $$jobs ] && jobs=$$cap; \
 	[ $$jobs -lt 1 ] && jobs=1; echo $$jobs)
 
-.PHONY: all build generated cosim gds pex test unit signoff sim macro crossings stuck-latch plots clean
+.PHONY: all build generated cosim gds pex test unit unit-fast signoff sim macro crossings stuck-latch plots clean
 
 all: build
 
 build: generated cosim gds pex
 
-# Draw the header group for extraction in sign-off
+# Draw the header group and the array tile for extraction in sign-off
 gds:
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/awakey_group.py build/gds/awakey_group.gds
+	$(PYTHON_EXE) layout/awakey_tile.py build/gds/awakey_tile.gds
 
-# Magic's extraction of the drawn group (by signoff extract) with its parallel fingers merged
-# into one multi-finger device each, which the benches of signoff/awakey.toml simulate
+# Magic's extraction of the drawn group (by signoff extract) with its parallel fingers merged,
+# which the benches of signoff/awakey.toml simulate. The header is bundled into devices of at
+# most 70 um: the kit's body resistors are per instance, and one 700 um device kicked HT twice
+# as hard as its fingers do at turn-on (doc/failures.md).
 pex: gds
 	@mkdir -p build/pex
 	signoff extract signoff/awakey_group.toml awakey_group
-	$(PYTHON) tools/merge_fingers.py build/extracted/awakey_group.spice build/pex/awakey_group.spice
+	$(PYTHON) tools/merge_fingers.py --width HDRB=70 build/extracted/awakey_group.spice build/pex/awakey_group.spice
 
 # Check that the committed array netlists match their generator
 generated:
@@ -69,7 +72,10 @@ $(TESTER): rtl/awakey_enroll.sv benches/macro/awakey_macro_tester.sv
 	@echo "built $@"
 
 # Run the project's own tests
-unit: build
+unit: unit-fast
+	bash tests/pex/compare.sh
+
+unit-fast: build
 	bash tests/fuse/run.sh
 	$(PYTHON) -m unittest discover -s tests/post -v
 	bash tests/rtl/run.sh
@@ -80,16 +86,28 @@ unit: build
 	bash tests/flow/run.sh
 	bash tests/model/run.sh
 	bash tests/layout/run.sh
+	bash tests/tile/run.sh
+	bash tests/offset/run.sh
 	bash tests/macro/run.sh
 	$(PYTHON) -m unittest discover -s tests/pex -v
 	bash tests/plots/run.sh
 
-# Sign off the configuration
+# Sign off the configurations
 signoff: build
 	signoff run signoff/awakey_group.toml -j $(SIGNOFF_JOBS)
+	signoff run signoff/awakey_tile.toml -j $(SIGNOFF_JOBS)
 	signoff run signoff/awakey.toml -j $(SIGNOFF_JOBS)
 
-test: unit signoff
+# Run the netlist comparison beside the group's and the tile's sign-off, before the macro's.
+# A tile run holds 1.5 GB like a macro run, so the tile must not run beside the ten macro runs.
+test: unit-fast
+	@bash tests/pex/compare.sh > build/compare.log 2>&1 & compare=$$!; \
+	signoff run signoff/awakey_group.toml -j $(SIGNOFF_JOBS) && \
+	signoff run signoff/awakey_tile.toml -j $(SIGNOFF_JOBS); status=$$?; \
+	wait $$compare; compare_status=$$?; \
+	echo "bash tests/pex/compare.sh"; cat build/compare.log; \
+	[ $$status -eq 0 ] && [ $$compare_status -eq 0 ]
+	signoff run signoff/awakey.toml -j $(SIGNOFF_JOBS)
 
 # Whole macro at one corner, no mismatch, with its progress
 macro: build
@@ -108,6 +126,7 @@ sim: macro
 # Whole macro once at each range crossing, no mismatch, outside sign-off
 crossings: build
 	signoff sim benches/crossings/macro_crossings.toml macro --samples 0 -j $(JOBS) --out build/crossings
+	signoff run benches/crossings/program_crossing.toml
 
 # Whole macro at tt on a copy with the sense latch stuck at 1, which must show bit errors
 STUCK := build/stuck_latch

@@ -219,3 +219,96 @@ macro bench at tt.
      - ``tests/macro`` (cells held 1 and 5 nA off balance decide as at 5 ps
        steps, and wrongly or not at all without the governor); run E, 0 bit
        errors in all ten runs (``doc/failures.md``).
+
+Review of the signed-off macro
+------------------------------
+
+These findings are those of the Design review of the Awakey plan, section Review
+of the signed-off macro (findings 23 to 32). That review read the cells, the
+drawing and its extraction, the benches of the binding rows, the model bench and
+the datasheet, and made runs of the program and offset benches at tt. Findings 26
+and 28 to 31 are taken by the next piece of work and are listed in
+``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The drawn group could not tile: its bitlines and IN_LOW lines ended under
+       the HT strap, so two rows could not share a column wire.
+     - Serious
+     - The eight column wires run on met2 from the group's bottom edge to its top
+       edge, the header is four segments between the column channels, and the
+       lines and bands run edge to edge. A 3 by 3 tile places the group as the
+       array does. The critical netlist takes its BL, IN_LOW, WL and PWSB wire
+       loads from the extracted tile.
+     - ``signoff/awakey_tile.toml``: drc, lvs (each column wire one net through
+       three rows), pex and ``systematic_offset`` of the middle group at every
+       corner. ``tests/layout/check_tile.py`` (column wires and row lines
+       connected across the tile), ``tests/tile/run.sh`` (generator loads within
+       5% of the extraction).
+   * - The finger merge raised the current in a fuse not to be blown from 8.2 to
+       15.8 uA at tt, and the published figures predated it.
+     - Serious
+     - Cause: the kit's transistor has fixed 50 ohm body resistors a device, so one
+       merged header had twenty times the body resistance of its fingers. The
+       header is merged into bundles of at most 70 um. The program bench was run
+       at ff, 1.98 V, -20 C on the sign-off netlist with a lone fuse added.
+     - ``tests/pex/compare.sh`` (program, offset and powerup at tt on the merged
+       and the unmerged netlist, within a tenth). Range crossings, Peak program
+       current.
+   * - The program path's cut layers carried twice their figure (24 via2 on the
+       MPROG drains), and a lone fuse carries more than a quarter of the group.
+     - Serious
+     - Every cut layer and strap of the program path is held to 40 mA a fuse and
+       100 mA a group under the kit's average figures, above the measured 35.8 mA
+       and 95.6 mA. MPROG is three 10 um fingers a half with two columns of every
+       cut. Counted stripe by stripe, the inner stripes' via2 still carry 0.61 mA
+       against 0.48 mA, which ``signoff/pending`` lists.
+     - ``tests/layout/check_cuts.py`` (cuts of each path in the drawn GDS against
+       the peak). Header group and array tile layout, Program current.
+   * - The reference settles in about 0.27 us and no bench starts from VDD at 0 V,
+       so a read right after power-on can see VREF low.
+     - Serious
+     - Taken by the next piece of work: a bench that ramps VDD from 0 V and
+       reads at the first RE that the datasheet allows.
+     - None yet; listed in ``signoff/pending``.
+   * - The offset bench held Q and QB through the pair's decision, so nothing of
+       the power-up reached ``systematic_offset``, the model's sigma or the macro
+       bench's noise current.
+     - Serious
+     - The offset is a source in series with the gate of the inverter that drives
+       Q, in a copy of the netlist, bisected while the cell powers up through its
+       own power gate on the decoder's edge. The model's sigma and the noise
+       current (18.7 nA, from 42 nA) are taken again by the same method.
+     - ``benches/offset`` in ``signoff/awakey.toml``, ``signoff/awakey_group.toml``
+       and ``signoff/awakey_tile.toml``, ``tests/offset``. The planted longer QB
+       wire and the dropped dummy tri-state still fail their rows. Old and new
+       figures: Header group and array tile layout, Systematic offset.
+   * - ``model_agreement`` could not fail on a missing term.
+     - Minor
+     - Taken by the next piece of work: each parameter from its block alone with
+       its next stage as load.
+     - None yet; listed in ``signoff/pending``.
+   * - The enrollment yield was not stated.
+     - Minor
+     - Taken by the next piece of work.
+     - None yet; listed in ``signoff/pending``.
+   * - RST_N in the middle of a program pulse was shown only in the RTL.
+     - Minor
+     - Taken by the next piece of work.
+     - None yet; listed in ``signoff/pending``.
+   * - The program bench drives IN_LOW, GSEL and PWSB from ideal sources between
+       blocks.
+     - Minor
+     - Taken by the next piece of work.
+     - None yet; listed in ``signoff/pending``.
+   * - The fuse neck's top lay under the HT strap, where a blow can bridge upwards.
+     - Minor
+     - The neck is 0.5 um clear in plan view of every met3 and met4 shape (the
+       kit's spacing is 0.3 um).
+     - ``tests/layout/check_neck.py``, which refuses the old geometry.

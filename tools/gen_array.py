@@ -12,9 +12,15 @@ PORTS = (["VDD", "VSS", "VSSP", "RE"] + [f"A{i}" for i in range(5)]
          + ["MARGIN", "SRD", "PGM", "PWSEN", "PUEN"]
          + [f"PROG{c}" for c in range(16)] + [f"DOUT{g}" for g in range(4)] + ["DONE"])
 
-# wire estimates in fF
-WIRE = {"BL": 30, "WL": 50, "PWSB": 50, "IN_LOW": 30, "RSEL": 50, "GSEL": 20,
-        "HDREN": 60, "P": 50, "SAE": 50, "VREF": 50, "BLPRE": 50, "KEEPEN": 50}
+# Array lines from the extracted tile, in fF: BL and IN_LOW a row, WL and PWSB a group, HT and FB
+# a group's own (tools/tile_wire_caps.py on `signoff extract signoff/awakey_tile.toml awakey_tile`;
+# tests/tile/run.sh checks these against the drawing)
+TILE_ROW = {"BL": 17.8, "IN_LOW": 11.2}
+TILE_GROUP = {"WL": 13.9, "PWSB": 39.3}
+TILE_NODE = {"HT": 290.5, "FB": 43.5}
+
+# periphery wire estimates in fF
+WIRE = {"RSEL": 50, "GSEL": 20, "HDREN": 60, "P": 50, "SAE": 50, "VREF": 50, "BLPRE": 50, "KEEPEN": 50}
 
 
 def group_line(row, group, name):
@@ -57,14 +63,22 @@ def periphery(critical=False):
         lines.append(f"XSENSE{group} VDD VSS SA{group} VREF SAE DOUT{group} awakey_sense")
     lines.append("XREF VDD VSS VREF awakey_reference")
     lines.append("")
-    lines.append("* wire estimates")
-    nets = ([(f"BL{c}", "BL") for c in range(16)] + [(f"WL{r}", "WL") for r in range(ROWS)]
-            + [(f"PWSB{r}", "PWSB") for r in range(ROWS)] + [(f"IN_LOW{c}", "IN_LOW") for c in range(16)]
-            + [(f"RSEL{r}", "RSEL") for r in range(ROWS)] + [(f"GSEL{g}", "GSEL") for g in range(GROUPS)]
+    lines.append("* periphery wire estimates")
+    nets = ([(f"RSEL{r}", "RSEL") for r in range(ROWS)] + [(f"GSEL{g}", "GSEL") for g in range(GROUPS)]
             + [("HDREN", "HDREN"), ("SAE", "SAE"), ("VREF", "VREF"), ("BLPRE", "BLPRE"), ("KEEPEN", "KEEPEN")]
             + [(f"P{p}", "P") for p in range(4)])
     for net, kind in nets:
         lines.append(f"CW_{net} {net} VSS {WIRE[kind]}f")
+    if critical:
+        lines.append("")
+        lines.append("* array lines outside the drawn groups of the critical row, from the extracted tile")
+        for column in range(16):
+            lines.append(f"CW_BL{column} BL{column} VSS {(ROWS - 1) * TILE_ROW['BL']:.1f}f")
+            lines.append(f"CW_IN_LOW{column} IN_LOW{column} VSS {(ROWS - 1) * TILE_ROW['IN_LOW']:.1f}f")
+        for row in range(ROWS):
+            if row != CRITICAL_ROW:
+                lines.append(f"CW_WL{row} WL{row} VSS {GROUPS * TILE_GROUP['WL']:.1f}f")
+                lines.append(f"CW_PWSB{row} PWSB{row} VSS {GROUPS * TILE_GROUP['PWSB']:.1f}f")
     return lines
 
 
@@ -73,7 +87,7 @@ def full():
              ".subckt awakey_array " + " ".join(PORTS), ""]
     lines += periphery()
     lines.append("")
-    lines.append("* header groups")
+    lines.append("* header groups, each drawn with its own length of BL, IN_LOW, WL and PWSB")
     for row in range(ROWS):
         for group in range(GROUPS):
             lines.append(group_line(row, group, "awakey_group"))
@@ -120,16 +134,16 @@ def critical():
         if row == CRITICAL_ROW:
             continue
         lines.append(f"XMHDR_{row} HT_{row}_{CRITICAL_GROUP} HDRB_{row}_{CRITICAL_GROUP} VDD VDD "
-                     "sky130_fd_pr__pfet_01v8 w=700 l=0.15 nf=20 ad=101.5 as=116 pd=735 ps=770")
+                     "sky130_fd_pr__pfet_01v8 w=700 l=0.15 nf=80 ad=101.5 as=111.65 pd=723.2 ps=795.52")
         lines.append(f"XMPU_{row} HT_{row}_{CRITICAL_GROUP} PUB_{row}_{CRITICAL_GROUP} VDD VDD "
                      "sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26")
         lines.append(f"XC_{row} VDD VC_{row} VSS VSSP PWSB{row} WL{row} BL{critical_column} "
                      f"IN_LOW{critical_column} VDD HT_{row}_{CRITICAL_GROUP} "
                      f"FB_{row}_{CRITICAL_GROUP}_3 awakey_cell")
-        # wire of the drawn group, from its extraction at tt: the HT strap and the cell's FB;
-        # the cell's own Q, QB and DA wires (1.6, 1.6 and 9.5 fF there) are inner nets, not loaded here
-        lines.append(f"CHT_{row} HT_{row}_{CRITICAL_GROUP} VSS 270f")
-        lines.append(f"CFB_{row} FB_{row}_{CRITICAL_GROUP}_3 VSS 33f")
+        # wire of the drawn group, from the extracted tile: the HT strap and the cell's FB; the
+        # cell's own Q, QB and DA wires are inner nets, not loaded here
+        lines.append(f"CHT_{row} HT_{row}_{CRITICAL_GROUP} VSS {TILE_NODE['HT']:.1f}f")
+        lines.append(f"CFB_{row} FB_{row}_{CRITICAL_GROUP}_3 VSS {TILE_NODE['FB']:.1f}f")
     lines.append("")
     lines.append("* cells that are not simulated")
     for row in range(ROWS):

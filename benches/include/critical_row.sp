@@ -134,55 +134,56 @@ XLHDRENN 0 hdren 0 0 sky130_fd_pr__nfet_01v8 w=84 l=0.15 ad=24.36 as=24.36 pd=16
 XLPUENP vdd puen vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.15 ad=16.24 as=16.24 pd=112.58 ps=112.58
 XLPUENN 0 puen 0 0 sky130_fd_pr__nfet_01v8 w=56 l=0.15 ad=16.24 as=16.24 pd=112.58 ps=112.58
 
-* add the wire estimates of the critical netlist and the pins
-CW_BL0 bl0 0 30f
-CW_BL1 bl1 0 30f
-CW_BL2 bl2 0 30f
-CW_BL3 bl3 0 30f
-CW_BL4 bl4 0 30f
-CW_BL5 bl5 0 30f
-CW_BL6 bl6 0 30f
-CW_BL7 bl7 0 30f
-CW_BL8 bl8 0 30f
-CW_BL9 bl9 0 30f
-CW_BL10 bl10 0 30f
-CW_BL11 bl11 0 30f
-CW_BL12 bl12 0 30f
-CW_BL13 bl13 0 30f
-CW_BL14 bl14 0 30f
-CW_BL15 bl15 0 30f
-CW_WL0 wl0 0 50f
-CW_WL1 wl1 0 50f
-CW_WL2 wl2 0 50f
-CW_WL3 wl3 0 50f
-CW_WL4 wl4 0 50f
-CW_WL5 wl5 0 50f
-CW_WL6 wl6 0 50f
-CW_WL7 wl7 0 50f
-CW_PWSB0 pwsb0 0 50f
-CW_PWSB1 pwsb1 0 50f
-CW_PWSB2 pwsb2 0 50f
-CW_PWSB3 pwsb3 0 50f
-CW_PWSB4 pwsb4 0 50f
-CW_PWSB5 pwsb5 0 50f
-CW_PWSB6 pwsb6 0 50f
-CW_PWSB7 pwsb7 0 50f
-CW_IN_LOW0 in_low0 0 30f
-CW_IN_LOW1 in_low1 0 30f
-CW_IN_LOW2 in_low2 0 30f
-CW_IN_LOW3 in_low3 0 30f
-CW_IN_LOW4 in_low4 0 30f
-CW_IN_LOW5 in_low5 0 30f
-CW_IN_LOW6 in_low6 0 30f
-CW_IN_LOW7 in_low7 0 30f
-CW_IN_LOW8 in_low8 0 30f
-CW_IN_LOW9 in_low9 0 30f
-CW_IN_LOW10 in_low10 0 30f
-CW_IN_LOW11 in_low11 0 30f
-CW_IN_LOW12 in_low12 0 30f
-CW_IN_LOW13 in_low13 0 30f
-CW_IN_LOW14 in_low14 0 30f
-CW_IN_LOW15 in_low15 0 30f
+* add the array lines outside row 7's drawn groups, from the extracted tile as in the
+* critical netlist (tests/tile/run.sh keeps them equal)
+CW_BL0 bl0 0 124.6f
+CW_IN_LOW0 in_low0 0 78.4f
+CW_BL1 bl1 0 124.6f
+CW_IN_LOW1 in_low1 0 78.4f
+CW_BL2 bl2 0 124.6f
+CW_IN_LOW2 in_low2 0 78.4f
+CW_BL3 bl3 0 124.6f
+CW_IN_LOW3 in_low3 0 78.4f
+CW_BL4 bl4 0 124.6f
+CW_IN_LOW4 in_low4 0 78.4f
+CW_BL5 bl5 0 124.6f
+CW_IN_LOW5 in_low5 0 78.4f
+CW_BL6 bl6 0 124.6f
+CW_IN_LOW6 in_low6 0 78.4f
+CW_BL7 bl7 0 124.6f
+CW_IN_LOW7 in_low7 0 78.4f
+CW_BL8 bl8 0 124.6f
+CW_IN_LOW8 in_low8 0 78.4f
+CW_BL9 bl9 0 124.6f
+CW_IN_LOW9 in_low9 0 78.4f
+CW_BL10 bl10 0 124.6f
+CW_IN_LOW10 in_low10 0 78.4f
+CW_BL11 bl11 0 124.6f
+CW_IN_LOW11 in_low11 0 78.4f
+CW_BL12 bl12 0 124.6f
+CW_IN_LOW12 in_low12 0 78.4f
+CW_BL13 bl13 0 124.6f
+CW_IN_LOW13 in_low13 0 78.4f
+CW_BL14 bl14 0 124.6f
+CW_IN_LOW14 in_low14 0 78.4f
+CW_BL15 bl15 0 124.6f
+CW_IN_LOW15 in_low15 0 78.4f
+CW_WL0 wl0 0 55.6f
+CW_PWSB0 pwsb0 0 157.2f
+CW_WL1 wl1 0 55.6f
+CW_PWSB1 pwsb1 0 157.2f
+CW_WL2 wl2 0 55.6f
+CW_PWSB2 pwsb2 0 157.2f
+CW_WL3 wl3 0 55.6f
+CW_PWSB3 pwsb3 0 157.2f
+CW_WL4 wl4 0 55.6f
+CW_PWSB4 pwsb4 0 157.2f
+CW_WL5 wl5 0 55.6f
+CW_PWSB5 pwsb5 0 157.2f
+CW_WL6 wl6 0 55.6f
+CW_PWSB6 pwsb6 0 157.2f
+
+* add the periphery wire estimates of the critical netlist and the pins
 CW_RSEL0 rsel0 0 50f
 CW_RSEL1 rsel1 0 50f
 CW_RSEL2 rsel2 0 50f

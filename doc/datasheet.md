@@ -49,7 +49,7 @@ A row whose 16 majorities are all 1 holds no blown fuse after enrollment. It hap
 
 ## Area
 
-The drawn header group is 50.0 by 43.5 um, 2,175 um² (doc/layout.md). The array of 32 groups is then about 200 by 348 um, 0.070 mm². The periphery is not drawn yet. With a rough allowance of 0.045 mm² for it (the decoder and 32 header drivers, the four columns and latches, and the reference's ten 30 by 30 um MIM capacitors, 9,000 um² that can lie over logic), the macro comes to about 0.12 mm². That allowance is an estimate, not a layout figure. The enrollment sequencer routed by the stock flow takes 24,863 um² more (doc/sequencer.md).
+The drawn header group is 49.45 by 48.6 um, 2,403 um², and it abuts its neighbours on all four sides, so it is also the array's pitch (doc/layout.md; the 3 by 3 tile of signoff/awakey_tile.toml passes DRC and LVS as placed). The array of 4 by 8 groups is then 197.8 by 388.8 um, 0.077 mm². The periphery is not drawn yet. With a rough allowance of 0.045 mm² for it (the decoder and 32 header drivers, the four columns and latches, and the reference's ten 30 by 30 um MIM capacitors, 9,000 um² that can lie over logic), the macro comes to about 0.12 mm². That allowance is an estimate, not a layout figure. The enrollment sequencer routed by the stock flow takes 24,863 um² more (doc/sequencer.md).
 
 ## Curves
 
@@ -74,12 +74,12 @@ Every time is taken between crossings of VDD/2. They are delays of this testbenc
 
 ![Fuse currents while programming at tt](fuse_current.png)
 
-The picture comes from the program testbench (benches/program.sp) at tt, run as `signoff sim signoff/awakey.toml program --corner tt --samples 0`. The header groups are their extracted layout, with the metal and cut resistances of the drawing put back as resistors in the testbench, and the header drivers are their schematic. Each fuse current is sensed by a zero-volt source in series with the fuse model. Group a of row 0 programs all four of its cells from 0.2 to 2.2 us. Group b then programs bits 1 and 3 from 2.5 to 4.5 us, while bit 0 is not selected and bit 2 holds a cell at 1. Group d sits on row 1, which is not powered. A selected fuse carries 17.3 mA until its model blows after 1.0 us above 6 mA, and then about 0.36 mA through 5 kohm. Bit 1 of group b carries 21.8 mA because only two fuses share its header.
+The picture comes from the program testbench (benches/program.sp) at tt, run as `signoff sim signoff/awakey.toml program --corner tt --samples 0`. The header groups are their extracted layout, with the metal and cut resistances of the drawing put back as resistors in the testbench, and the header drivers are their schematic. Each fuse current is sensed by a zero-volt source in series with the fuse model. Group a of row 0 programs all four of its cells from 0.2 to 2.2 us. Group b then programs bits 1 and 3 from 2.5 to 4.5 us, while bit 0 is not selected and bit 2 holds a cell at 1. Group d sits on row 1, which is not powered. A selected fuse carries 17.3 mA until its model blows after 1.0 us above 6 mA, and then about 0.36 mA through 5 kohm. Bit 1 of group b carries more because only two fuses share its header, and group c then programs bit 0 alone from 4.8 to 7.0 us, which carries 24.7 mA (not shown in the picture).
 
 | Figure at tt | Value | Specification's limit |
 |---|---|---|
 | Least current in a selected fuse, 0.4 to 1.0 us | 17.3 mA | at least 8 mA |
-| Most current in a fuse not to be blown | 8.2 uA | at most 50 uA |
+| Most current in a fuse not to be blown | 9.9 uA | at most 50 uA |
 | Time above 6 mA, group a, bit 0 | 1.00 us | |
 
 The current in the fuses not to be blown consists of spikes at the select and IN_LOW edges. After the header of group b turns off at 4.6 us, bits 0 and 2 of group b show a ringing that is still about 3 uA at the end of the run.
@@ -88,7 +88,7 @@ The current in the fuses not to be blown consists of spikes at the select and IN
 
 ![Power-up offset of 32 cells](offset_distribution.png)
 
-The offsets come from the block run cell_mismatch (benches/model/cell_mismatch.sp) of the model testbench at tt, run as `signoff sim signoff/awakey.toml model --corner tt --samples 0`. It powers up 32 schematic cells on two rows driven by the decoder, each with its own draw of the kit's mismatch at the run's fixed seed. A fixture holds Q and QB apart by dV until PWSB falls below 0.25 V, and 12 bisection steps over +-150 mV find the dV at which each cell flips, to 0.073 mV. The plotted offset is that flip point negated, so a positive offset pulls the cell towards Q = 1. The 32 offsets have a mean of +0.10 mV and a sigma of 32.6 mV, and they range from -81.3 to +66.2 mV. With 32 cells the sigma is known only roughly, 26 to 43 mV at 95% confidence.
+The offsets come from the block run cell_mismatch (benches/model/cell_mismatch.sp) of the model testbench at tt, run as `signoff sim signoff/awakey.toml model --corner tt --samples 0`. It powers up 32 schematic cells on two rows driven by the decoder, each with its own draw of the kit's mismatch at the run's fixed seed. A DC source in series with the gates of the inverter that drives Q, in a copy of the netlist, is bisected over +-200 mV in 13 steps (49 uV) while each cell powers up through its own power gate on the decoder's PWSB edge, with nothing holding Q or QB. The plotted offset is the source's value at the flip, so a positive offset pulls the cell towards Q = 1. The 32 offsets have a mean of +2.3 mV and a sigma of 32.2 mV, and they range from -95.8 to +62.4 mV. With 32 cells the sigma is known only roughly, 26 to 43 mV at 95% confidence. The earlier fixture, which held Q and QB apart until PWSB fell below 0.25 V, gave 32.6 mV.
 
 The powerup testbench is not used here. Its per-sample figure split_mv is the difference of Q and QB of one cell while the pair resolves, which also depends on the power-up edge and the pair's gain, so it is not an offset.
 

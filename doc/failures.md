@@ -55,3 +55,15 @@ Once the group was drawn, the dropped dummy tri-state and the quarter-width MPRO
 
 ## Power-up decided by the integration, not by the cell
 In CI on commit be524fe the macro bench at sf_hot with mismatch sample 1 ended with 2 bit errors, the same bit in both read-backs, and ERRORS 0. Rerun under `signoff sim` with the cell's nodes saved, it repeated exactly (289,999 iterations). Row 7 column 6 read 1 0 0 1 1 at its five sampling state reads, and at every one of them the read agreed with the cell's own Q and QB at the sampling edge; yet the bench tester's majority for that cell was 0 and it counted one disagreeing state read. The cause lay before the reads: at four of the row's eight power-ups Q-QB changed sign 2 to 27 times, at every time step of 2.5 to 20 ns, and the pair took 17 to 92 ns to leave the middle; once it rang at about 0.4 V until the clock edge that ends the 200 ns settle cut the step, and then went to 1. A rerun that printed the probe's events (ngspice's eprint) showed the digital probe following the pair, and 1 from 10 ps after that clock edge on, through the read at 105.5 us. The tester's majority of 0 and its one disagreeing read can only come from the tester still holding 0 at that read, so the co-simulation (d_cosim, with the Verilated tester) appears not to have passed on an input change that came 10 ps after a clock edge. This was not traced inside d_cosim. With the fix below a pair decides within 2 ns of its power-up, far from any clock edge. ngspice's charge tolerance (chgtol, 10 fC) is far above the charge on a cell node, so the truncation error never limits the step on the pair; with steps of nanoseconds the trapezoidal rule rings on the pair's regenerative mode. A bench of one schematic cell held 1 or 5 nA off balance shows it: at the macro bench's step settings the 5 nA cells decided the wrong way and the 1 nA cells had not decided after 50 ns, where a run at 5 ps steps decides each in under 1 ns. The fix is in the bench, not the cell: for 7 ns after each PWSEN rise a 1.4 GHz sine on a 1 nF capacitor, gated by the PWSEN edge, holds the step near 50 ps (benches/include/step_governor.sp; tests/macro/run.sh checks the four held cells against the 5 ps run, and that without it they fail). Lowering chgtol to 1e-15 instead cost 40% more iterations over the first 15 us of a run; the governor costs 2% there. With it the same sf_hot sample 1 run decided column 6 within 1.8 ns at each power-up, 0 every time, and ended with 0 bit errors in 268,024 iterations. The enrolled keys are not those of the earlier runs: cells that the ringing had sent either way now follow their mismatch. The cells that powered up either way in earlier runs (row 4 at tt in A near-balanced cell could never be blown) may have been this ringing too; that run was not repeated. The power-up noise source stays, as the pair's noise estimate.
+
+## The drawn group could not form the array
+The first drawn group ended its bitlines and IN_LOW lines under the HT strap, 18 um into a 43.5 um group, because the header's met1 and met2 stripes ran across the group above them. Two rows could not share a bitline, and every figure that assumed abutting groups (array area, bitline wire) rested on a drawing that did not exist. The header is now four segments of 20 fingers of 8.75 um between the column channels, the eight column wires run on met2 from edge to edge, and the 3 by 3 tile is signed off with every column wire one net through its three rows. The first tile left VSSP open between rows and VSS joined only through the substrate, so the group gained a VSSP and a VSS riser on its right edge and a VDD riser on its left edge, which mirrored neighbours merge. The frame grew from 49 to 49.45 um for the VSS riser beside the IN_LOW via. The first group DRC failed the wide-metal spacing (0.4 um beside metal over 3 um wide) between the header's source straps and the HT strap, so every strap gap is 0.4 um.
+
+## The program device's cuts carried twice their figure
+MPROG's six 5 um fingers a half had one column of cuts on 0.29 um stripes, and the FB and VSSP straps shared each stripe's length, so 24 via2 a cell took a fuse's whole current (11.5 mA at the kit's 0.48 mA a cut against 23.3 mA with four fuses and 35.5 mA for a fuse that programs alone, at ff, 1.98 V and -20 C). MPROG is now three 10 um fingers a half on 0.62 um stripes with two columns of every cut and five straps a half, 88 via2 a net, and the cell is 5 um taller. Counted stripe by stripe the via2 still fall short, because the inner stripe of a half carries two thirds of its current (Header group layout).
+
+## The finger merge doubled a fuse's kick current
+Merging the header's 20 fingers into one w=700 nf=20 device raised the current in a fuse not to be blown at tt from 8.2 to 15.8 uA. The kit's transistor wraps every instance in a network of fixed 50 ohm body resistors whatever its finger count, so one merged header had 50 ohm where its fingers in parallel had 2.5 ohm, and its body node swung 12 mV when HDRB moved at turn-on and coupled into HT through the drain junction. Setting those resistors to 2.5 ohm in the merged device gave 8.16 uA. The header is now merged into bundles of at most 70 um (tools/merge_fingers.py --width HDRB=70), 5 ohm, and tests/pex/compare.sh holds the program, offset and power-up figures of the merged netlist within a tenth of Magic's unmerged one. The schematic writes the header as one device too, so the group's schematic overstates that current in the same way; the 22.6 uA of the schematic at ff, 1.98 V and -20 C is likely high for this reason, and it was not rerun.
+
+## The offset bench held the pair while it decided
+The offset bench and the model's offset and mismatch runs held Q and QB at plus and minus half the offset through switches until PWSB fell below 0.25 V, while the power gate conducts from about 1.2 V, so the pair was held while it regenerated and the power-up itself never reached the figure. The offset is now a source in series with the gate of the inverter that drives Q, in a copy of the netlist (benches/offset/inject.py), bisected while the cell powers up through its own gate on the decoder's edge. At ngspice's default reltol of 1e-3 the decision flipped back and forth over a 0.5 mV sweep at ff_hot and every cell read 7.27 mV, because the time-step error in Q - QB during a power-up under a nanosecond was about 1 mV. The offset decks run at reltol 1e-5, which gave the same flip points as 1e-6 within one bisection step. A bracket of 200 mV was too narrow for the planted longer QB wire, whose cell flips near 213 mV, so the row came out unmeasured rather than failed; the bracket is now 500 mV and must flip at both ends.

@@ -29,7 +29,7 @@ Most rows need one program attempt. A row that holds a cell within about a milli
 
 Two changes made after run C:
 
-- The groups are Magic's extraction with each transistor's parallel fingers merged into one multi-finger device (make pex, tools/merge_fingers.py; doc/layout.md). A group has 74 devices instead of 153, so the four groups of row 7 lose 316 devices and their inner body nodes.
+- The groups are Magic's extraction with each transistor's parallel fingers merged into one multi-finger device (make pex, tools/merge_fingers.py; doc/layout.md). A group had 74 devices instead of 153, so the four groups of row 7 lost 316 devices and their inner body nodes. Since the group was redrawn to tile, its header has 80 fingers and is merged into bundles of at most 70 um, because one 700 um device doubled the current in a fuse not to be blown (doc/failures.md); a group now has 83 devices against Magic's 213 fingers.
 - The two step-restart probes pass their rising edges only, through a toggle flip-flop: the timer and SAE falling back need no restart.
 
 Trial on the first 15 us of the tt sample 1 deck (32 guard reads and 9 state reads of row 0, one ngspice alone or beside four others, counted in iterations, which the machine's load does not change):
