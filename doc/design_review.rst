@@ -55,9 +55,9 @@ First review
      - Serious
      - Counted budget of reads, power-ups and pulses, measured on a one-row
        enrollment.
-     - Whole runs at every corner recorded in ``doc/macro_timing.md``: 43 to 53
-       minutes of CPU a run beside the others (run E and CI) and 24 to 31 on a
-       quiet machine, over the budget,
+     - Whole runs at every corner recorded in ``doc/macro_timing.md``: 34 to 38
+       minutes of CPU a run in CI (run F), 43 to 53 in earlier runs and 24 to 31
+       on a quiet machine, over the budget,
        which stays in ``signoff/pending``.
        The bench runs in CI all the same.
    * - The drawn group had no DRC or LVS verdict in a configuration of kind models.

@@ -31,7 +31,7 @@ Key bit 16r + 4g + p is DOUT[g] of the read at row r and bit position p.
 
 ## Reading the key
 
-Set A and raise RE. DONE rises once DOUT is latched, and DOUT holds its value until the next read. Lower RE before the next read. The specification's limit from RE to latched data is 15 ns. The whole macro takes at most 6.10 ns at tt and 11.27 ns at ss_cold, the slowest corner (extracted header groups and schematic periphery, the macro bench's two mismatch samples at each corner, README run E). MARGIN, SRD, PGM, PWSEN, PUEN and PROG stay low in the field.
+Set A and raise RE. DONE rises once DOUT is latched, and DOUT holds its value until the next read. Lower RE before the next read. The specification's limit from RE to latched data is 15 ns. The whole macro takes at most 6.11 ns at tt and 11.29 ns at ss_cold, the slowest corner (extracted header groups and schematic periphery, the macro bench's two mismatch samples at each corner, README run F). MARGIN, SRD, PGM, PWSEN, PUEN and PROG stay low in the field.
 
 ## Production programming procedure
 
@@ -96,4 +96,4 @@ The extracted group is not in this distribution. Its systematic offset is the of
 
 ## Results
 
-The figures and the runs that made them are in the table of results in the README. Every row of the specification is met at every corner except one, which signoff/pending lists: the whole-macro bench's CPU budget.
+The figures are those of run F in the README's table of results (.ci/run on commit f1fa9d5, SIGNOFF PASS for the group, the tile and the macro). Every row of the specification is met at every corner except one, which signoff/pending lists: the whole-macro bench's CPU budget. The curves above were drawn by doc/plots/run.sh from runs of the same benches on the same drawing, and where run F prints the same figure the two agree (17.3 mA in a selected fuse and 9.9 uA in a fuse not to be blown at tt). signoff/pending also lists the parts not built yet: the read after power-up, the program drivers on transistors, the reset in a program pulse, the model composed of its blocks, the enrollment yield and the drawn periphery.

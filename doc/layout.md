@@ -92,11 +92,25 @@ The cut counts are totals for the cell, as the criterion asks, and tests/layout/
 
 Redrawing MPROG for 40 mA made the cell 5 um taller, because the 84 via2 that each of its nets needs set its area. The group grew from 49.45 by 43.6 um to 49.45 by 48.6 um (2,156 to 2,403 um², 11.5% more), and the array of 4 by 8 groups from 0.069 to 0.077 mm². MPROG keeps its 30 um a half and 0.15 um length, and cells/awakey_cell.spice gives its drawn junctions.
 
+## Systematic offset
+
+The offset bench (benches/offset) copies the extracted netlist with a DC source in series with the gates of the inverter that drives Q in each cell, and bisects that source while the row powers up through each cell's own power gate on the decoder's PWSB edge. Nothing holds Q or QB. The figure is the source's value at the flip, in the table as the pull towards Q = 1. The earlier bench held Q and QB apart through switches until PWSB fell below 0.25 V, while the power gate already conducted. Both methods were run on the drawing described here, the old one from a copy of its deck (`signoff sim` of the group and of the tile with that deck, outside CI), the new one as sign-off runs it.
+
+| Corner | Group, held | Group, free | Tile middle group, held | Tile middle group, free |
+|---|---|---|---|---|
+| tt | +0.019, +0.143, +0.143, +0.056 | -0.010, +0.101, +0.097, +0.017 | +0.127, +0.106, +0.106, +0.127 | +0.071, +0.063, +0.063, +0.071 |
+| ss_cold | +0.011, +0.095, +0.095, +0.036 | -0.040, +0.082, +0.078, -0.013 | +0.085, +0.071, +0.071, +0.085 | +0.055, +0.055, +0.055, +0.048 |
+| ff_hot | +0.027, +0.181, +0.181, +0.072 | -0.002, +0.074, +0.074, +0.021 | +0.161, +0.135, +0.135, +0.161 | +0.052, +0.044, +0.044, +0.048 |
+| sf_hot | +0.014, +0.109, +0.109, +0.040 | -0.010, +0.086, +0.086, +0.013 | +0.097, +0.082, +0.082, +0.097 | +0.063, +0.055, +0.055, +0.059 |
+| fs_cold | +0.018, +0.126, +0.126, +0.048 | -0.025, +0.097, +0.093, +0.002 | +0.112, +0.094, +0.094, +0.112 | +0.067, +0.063, +0.063, +0.063 |
+
+Figures are in mV, cells 0 to 3, on Magic's unmerged extraction. The largest is 0.18 mV held and 0.10 mV free in the group, and 0.16 mV held and 0.071 mV free in the tile, against the 2 mV limit. The free figures of the group are `signoff sim signoff/awakey_group.toml offset` at each corner and those of the tile come from the sign-off of signoff/awakey_tile.toml in run F of the README. In the group alone the outer cells differ from the inner ones, while in the tile, with neighbours on every side, the cells differ by no more than two bisection steps of 3.8 uV. The free power-up needs ngspice's reltol at 1e-5, because at the default of 1e-3 the decision at ff_hot changed back and forth as the source moved by 1 mV (Design failures).
+
 ## Checks
 
 signoff/awakey_group.toml signs the group off as an analog block: the kit's KLayout DRC deck and Magic's full rules, LVS against cells/awakey_group.spice and cells/awakey_cell.spice, extraction with capacitance (no wire resistance), and the offset bench on the extracted group at all five corners. signoff/awakey_tile.toml does the same for the tile against cells/awakey_tile.spice, where each column wire is one net through the three rows and each WL and PWSB line one net through the three groups. Both pass drc, lvs and pex (`signoff run ... --only drc,lvs,pex`). The group's drc takes about 7 s and the tile's about 35 s, with 12 s for its lvs.
 
-In signoff/awakey.toml the group is a drawn cell, so every bench that uses it simulates the extracted group. There it is Magic's extraction (`signoff extract`) with each transistor's parallel fingers merged into one multi-finger device, its widths and diffusion areas summed, and every capacitor kept (`make pex`, tools/merge_fingers.py, tested by tests/pex). signoff takes that netlist only if it matches the schematic. Magic gives 189 fingers, which become 74 devices, as many as the schematic has once the two halves of each MPROG and MREAD count as one. signoff/awakey_group.toml simulates Magic's netlist as it is.
+In signoff/awakey.toml the group is a drawn cell, so every bench that uses it simulates the extracted group. There it is Magic's extraction (`signoff extract`) with each transistor's parallel fingers merged into one multi-finger device, its widths and diffusion areas summed, and every capacitor kept (`make pex`, tools/merge_fingers.py, tested by tests/pex). signoff takes that netlist only if it matches the schematic. Magic gives 189 fingers, which become 83 devices: one for each device of the schematic, once the two halves of each MPROG and MREAD count as one, except the header, which is merged into ten bundles of 70 um (Range crossings, Finger merge). signoff/awakey_group.toml simulates Magic's netlist as it is.
 
 tests/layout/run.sh draws the group and the tile and checks them:
 

@@ -4,7 +4,7 @@ The macro bench (benches/macro.sp) enrolls the critical row and column on transi
 
 ## Runs at the five corners
 
-These runs (run C of the README) simulated Magic's extraction of the groups with a device a finger and restarted the time step on both edges of the two probes; the bench has since changed (see Merged fingers below). Each corner was run with its two fixed-seed mismatch samples by `signoff sim signoff/awakey.toml macro --corner CORNER -j 2`, all ten runs side by side on the 8 cores of this machine (load 10 to 13), with the header groups extracted and the rest schematic. CPU is ngspice's transient analysis time. Attempts are the program power-ups that each row needed, rows 0 to 7.
+These runs (run C) simulated Magic's extraction of the groups with a device a finger and restarted the time step on both edges of the two probes; the bench has since changed (see Merged fingers below). Each corner was run with its two fixed-seed mismatch samples by `signoff sim signoff/awakey.toml macro --corner CORNER -j 2`, all ten runs side by side on the 8 cores of this machine (load 10 to 13), with the header groups extracted and the rest schematic. CPU is ngspice's transient analysis time. Attempts are the program power-ups that each row needed, rows 0 to 7.
 
 | Corner, sample | CPU (min) | Newton iterations | Reads | Pulses | Attempts | Enrollment done (us) | Slowest access (ns) |
 |---|---|---|---|---|---|---|---|
@@ -90,6 +90,25 @@ Run E: the ten runs with the governor, `signoff sim signoff/awakey.toml macro --
 Every run ended ERRORS 0 and 0 bit errors. The ten runs took 1.3% fewer iterations in all than the CI runs above; their keys, and so their reads and program attempts, changed too, so this is not the governor's cost alone. The keys differ from the earlier runs', because cells that rang now follow their mismatch.
 
 CI on commit 5670aa5 (.ci/run on a clean clone, `signoff run` with -j 11) repeated the ten runs with exactly the iterations above and 0 bit errors in each, at 47.8 to 53.1 minutes of CPU a run; .ci/run took 64 minutes.
+
+## Run F, the tiling group
+
+Run F is .ci/run on a clean clone of commit f1fa9d5 (2026-12-25, -j 11), with the group redrawn to tile, MPROG in three 10 um fingers a half, the header merged in 70 um bundles, the array line loads of the critical netlist from the extracted tile (a bitline 125 fF outside row 7 against 30 fF before) and a power-up noise current of 18.7 nA (from 42 nA, with the gate-series offset). The tile's and the comparison test's runs finished before the macro runs started, so the ten runs shared the machine only with the other benches of signoff/awakey.toml.
+
+| Corner, sample | CPU (min) | Newton iterations | Reads | Pulses | Enrollment done (us) | Slowest access (ns) | Bit errors |
+|---|---|---|---|---|---|---|---|
+| tt 1 | 37.8 | 322,390 | 278 | 10 | 144.3 | 5.79 | 0 |
+| tt 2 | 35.3 | 281,447 | 246 | 9 | 128.4 | 6.11 | 0 |
+| ss_cold 1 | 35.0 | 298,672 | 246 | 7 | 123.8 | 10.44 | 0 |
+| ss_cold 2 | 36.8 | 304,824 | 254 | 8 | 129.5 | 11.29 | 0 |
+| ff_hot 1 | 33.6 | 277,475 | 246 | 8 | 126.1 | 3.70 | 0 |
+| ff_hot 2 | 34.3 | 279,843 | 246 | 7 | 123.8 | 3.85 | 0 |
+| sf_hot 1 | 35.1 | 277,852 | 246 | 9 | 128.4 | 7.17 | 0 |
+| sf_hot 2 | 34.2 | 276,361 | 246 | 9 | 128.4 | 7.63 | 0 |
+| fs_cold 1 | 34.8 | 278,152 | 246 | 6 | 121.5 | 7.15 | 0 |
+| fs_cold 2 | 36.4 | 294,777 | 262 | 9 | 135.2 | 7.63 | 0 |
+
+Every run ended ERRORS 0 and SKIPPED 0 with 0 bit errors. The iterations are those of run E within 10%, while the CPU a run fell from 48 to 53 minutes in the CI run of commit 5670aa5 to 34 to 38 minutes, so the CPU an iteration fell by about a quarter. The cause was not isolated: the bench's netlist changed little (83 devices a group against 74), and the machine or its load may differ between the two runs, so this is not counted as an attempt. Reads and pulses are counted from the bench's own log and the post-processing (post.log). .ci/run took 50 minutes.
 
 ## Attempts to cut the cost
 

@@ -64,7 +64,7 @@ A parameter file holds one `name = value` line for each parameter below. Lines t
 | Parameter | Meaning | Source | tt |
 |---|---|---|---|
 | sigma_mv | Mismatch sigma of the pair's flip point | Bisection of 32 schematic cells with the kit's mismatch | 32.25 |
-| systematic0_mv to systematic3_mv | Systematic offset of each group position | Bisection of the nominal extracted group | -0.031, 0.104, 0.104, -0.031 |
+| systematic0_mv to systematic3_mv | Systematic offset of each group position | Bisection of the nominal extracted group | -0.006, 0.104, 0.104, 0.018 (tt, run F) |
 | noise_mv | Power-up noise sigma, an estimate | .noise of each half of the pair | 1.48 |
 | discharge_ns | Least power-down that clears a cell | Specification of the sequencer | 200 |
 | sae_ns | RE to SAE | Timer | 4.955 |
@@ -108,13 +108,13 @@ The bench shares no results with other benches and writes no cache. It takes abo
 
 | Corner | Model access (ns) | Transistor access (ns) | Error (%) | sigma (mV) | Field trip (ohm) | Margin trip (ohm) |
 |---|---|---|---|---|---|---|
-| tt | 5.914 | 5.915 | 0.019 | 32.2 | 1752 | 3785 |
-| ss_cold | 10.838 | 10.842 | 0.041 | 31.9 | 2035 | 4179 |
-| ff_hot | 3.742 | 3.742 | 0.003 | 50.3 | 1510 | 3371 |
-| sf_hot | 7.382 | 7.385 | 0.045 | 33.8 | 1818 | 3899 |
-| fs_cold | 7.337 | 7.335 | 0.022 | 29.0 | 1585 | 3689 |
+| tt | 5.912 | 5.914 | 0.037 | 32.2 | 1752 | 3785 |
+| ss_cold | 10.836 | 10.837 | 0.006 | 31.9 | 2035 | 4179 |
+| ff_hot | 3.742 | 3.743 | 0.013 | 50.3 | 1510 | 3371 |
+| sf_hot | 7.388 | 7.386 | 0.024 | 33.8 | 1818 | 3900 |
+| fs_cold | 7.335 | 7.334 | 0.010 | 29.0 | 1586 | 3689 |
 
-These figures come from the model and from the block runs, with the header group extracted and the other blocks schematic (`signoff sim signoff/awakey.toml model --corner CORNER` at each corner, with the gate-series offset source). Without the node hold the sigma at ff_hot rose from 34.6 mV to 50.3 mV, and the cause was not isolated. PWSB falls fastest there (0.69 ns on the extracted group). Two of its 32 cells flip beyond 120 mV (-159.6 and +129.0 mV), and a sweep of the first with the other cells at 0 V flips between -160 and -150 mV, so the bisection is not fooled by the other cells sitting near their own flip points. The other corners moved by at most 2.2 mV.
+These figures come from the model and from the block runs, with the header group extracted and the other blocks schematic, in run F of the README (the sign-off of signoff/awakey.toml in CI, with the gate-series offset source). Without the node hold the sigma at ff_hot rose from 34.6 mV to 50.3 mV, and the cause was not isolated. PWSB falls fastest there (0.69 ns on the extracted group). Two of its 32 cells flip beyond 120 mV (-159.6 and +129.0 mV), and a sweep of the first with the other cells at 0 V flips between -160 and -150 mV, so the bisection is not fooled by the other cells sitting near their own flip points. The other corners moved by at most 2.2 mV.
 
 The model's access agrees so closely because its delays are measured on the same read path that it is compared with.
 
