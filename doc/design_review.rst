@@ -271,12 +271,12 @@ and 28 to 31 are taken by the next piece of work and are listed in
        against 0.48 mA, which ``signoff/pending`` lists.
      - ``tests/layout/check_cuts.py`` (cuts of each path in the drawn GDS against
        the peak). Header group and array tile layout, Program current.
-   * - The reference settles in about 0.27 us and no bench starts from VDD at 0 V,
-       so a read right after power-on can see VREF low.
+   * - VREF's time constant is 0.26 us from its netlist's sizes and nothing delays
+       a read: reads soon after VDD was valid returned 1 for a 5 kohm fuse at tt
+       and ss_cold.
      - Serious
-     - Taken by the next piece of work: a bench that ramps VDD from 0 V and
-       reads at the first RE that the datasheet allows.
-     - None yet; listed in ``signoff/pending``.
+     - Not built; datasheet says so.
+     - ``signoff/pending``
    * - The offset bench held Q and QB through the pair's decision, so nothing of
        the power-up reached ``systematic_offset``, the model's sigma or the macro
        bench's noise current.

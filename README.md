@@ -60,7 +60,7 @@ Every planted fault was caught in run F: aliased decoder nodes fail address_deco
 
 The ten macro runs of run F made 246 to 278 reads each and took 33.6 to 37.8 minutes of CPU a run against the bench's 20-minute budget, so that row stays in signoff/pending (doc/macro_timing.md). The read path bench gives a field trip of 1.5 to 2.0 kohm and a margin trip of 3.4 to 4.2 kohm over the corners (model bench, run F), and doc/corner_crossings.md has the blocks and the whole macro at the range crossings, from earlier drawings. The datasheet (doc/datasheet.md) has the read waveforms, the fuse current and the offset distribution.
 
-signoff/pending lists every row not met yet and every part of the specification not built yet, among them findings 26 and 28 to 31 of the design review (doc/design_review.rst). CI prints it.
+signoff/pending lists every row not met yet and every part of the specification not built yet, among them findings 26 and 28 to 31 of the design review (doc/design_review.rst). CI prints it. One of them is the read after power-up: a read started soon after VDD becomes valid can return 1 for a blown fuse, because the read reference is still charging, and the least time from VDD valid to the first read is not given yet.
 
 ## Use
 

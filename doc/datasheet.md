@@ -31,7 +31,7 @@ Key bit 16r + 4g + p is DOUT[g] of the read at row r and bit position p.
 
 ## Reading the key
 
-Set A and raise RE. DONE rises once DOUT is latched, and DOUT holds its value until the next read. Lower RE before the next read. The specification's limit from RE to latched data is 15 ns. The whole macro takes at most 6.11 ns at tt and 11.29 ns at ss_cold, the slowest corner (extracted header groups and schematic periphery, the macro bench's two mismatch samples at each corner, README run F). MARGIN, SRD, PGM, PWSEN, PUEN and PROG stay low in the field.
+Set A and raise RE. DONE rises once DOUT is latched, and DOUT holds its value until the next read. Lower RE before the next read. The specification's limit from RE to latched data is 15 ns. The whole macro takes at most 6.11 ns at tt and 11.29 ns at ss_cold, the slowest corner (extracted header groups and schematic periphery, the macro bench's two mismatch samples at each corner, README run F). MARGIN, SRD, PGM, PWSEN, PUEN and PROG stay low in the field. A read started soon after VDD becomes valid can return 1 for a blown fuse, because the read reference VREF is still charging: its resistor divider and decoupling capacitors have a time constant of about 0.26 us, computed from the sizes in the reference's netlist and the kit's typical sheet resistance and capacitance per area, not simulated. The least time from VDD valid to the first read is not given yet (signoff/pending, vdd_ramp_read).
 
 ## Production programming procedure
 
