@@ -110,6 +110,10 @@ Run F is .ci/run on a clean clone of commit f1fa9d5 (2026-12-25, -j 11), with th
 
 Every run ended ERRORS 0 and SKIPPED 0 with 0 bit errors. The iterations are those of run E within 10%, while the CPU a run fell from 48 to 53 minutes in the CI run of commit 5670aa5 to 34 to 38 minutes, so the CPU an iteration fell by about a quarter. The cause was not isolated: the bench's netlist changed little (83 devices a group against 74), and the machine or its load may differ between the two runs, so this is not counted as an attempt. Reads and pulses are counted from the bench's own log and the post-processing (post.log). .ci/run took 50 minutes.
 
+## Run G, the same deck again
+
+Run G is .ci/run on a clean clone of commit 2a9c629 (2026-12-25, -j 11), which differs from run F's commit only in README, doc/ and the text of signoff/pending, so the ten macro runs simulated the same decks. All three configurations ended SIGNOFF PASS, every run with 0 bit errors, and .ci/run took 74 minutes on 8 cores, against 50 in run F and within the 75-minute bound by one minute. ngspice's transient analysis time was 50.0 to 57.1 minutes a run (tt 57.1 and 50.1, ss_cold 54.2 and 52.9, ff_hot 52.6 and 51.0, sf_hot 50.1 and 50.5, fs_cold 50.0 and 54.2), and signoff's spec item took 3,566 s. Iterations, reads and pulses were not kept from this run. The same decks cost about half as much CPU again as in run F, so the CPU a run varies with the machine's state by that much; the cause was not isolated.
+
 ## Attempts to cut the cost
 
 | Attempt | Effect on a read | Kept |
