@@ -179,7 +179,7 @@ def core_half():
 
     # well tie of the p rows
     box(cell, "tap", -2.255, -0.2, -1.845, 0.2)
-    box(cell, "nsdm", -2.38, -0.3, -1.72, 0.3)
+    box(cell, "nsdm", -2.38, -0.325, -1.72, 0.325)  # 0.125 round the tap (nsd.5a)
     contact_stripe(cell, -2.05, -0.2, 0.2)
     box(cell, "mcon", -2.135, -0.085, -1.965, 0.085)
     box(cell, "met1", -2.195, -0.145, -1.905, 0.145)

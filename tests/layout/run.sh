@@ -42,6 +42,15 @@ result $? "cut count on known cases"
 "$python" tests/layout/check_cuts.py "$work/awakey_group.gds"
 result $? "program path cuts carry the peak, or are listed misses"
 
+# Check the implants round every diffusion and tap
+echo "checking the implant enclosures"
+"$python" tests/layout/test_check_implant.py
+result $? "implant enclosure check on known cases"
+"$python" tests/layout/check_implant.py "$work/awakey_group.gds"
+result $? "every diffusion and tap of the group 0.125 um inside its implant"
+"$python" tests/layout/check_implant.py "$work/awakey_tile.gds"
+result $? "every diffusion and tap of the tile 0.125 um inside its implant"
+
 # Check the tile's column wires and row lines
 echo "checking the tile's wires"
 "$python" tests/layout/test_check_tile.py "$work/awakey_tile.gds"
@@ -77,7 +86,7 @@ refuses "$python" tests/layout/test_group.py "$work/garbled.gds" cells/awakey_gr
 result $? "structure check refuses a garbled layout"
 refuses "$python" tests/layout/test_group.py "$work/awakey_group.gds" "$work/missing.spice"
 result $? "structure check refuses a missing schematic"
-for check in check_symmetry check_neck check_cuts check_tile; do
+for check in check_symmetry check_neck check_cuts check_implant check_tile; do
     refuses "$python" tests/layout/$check.py "$work/garbled.gds"
     result $? "$check refuses a garbled layout"
 done

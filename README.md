@@ -54,7 +54,7 @@ Every figure below comes from run F, .ci/run on a clean clone of commit f1fa9d5 
 | Margin and field reads of 20 ohm, 3 kohm and 5 kohm fuses (own rows) | right bit | right bit | every corner, 10 samples | extracted group, bench readpath |
 | Wrong select lines over 32 addresses through the pin buffers (own row) | 0 | 0 | every corner | schematic, bench decode |
 
-The group and the tile also passed the kit's KLayout DRC and Magic's full rules, LVS and extraction in run F. The group is 49.45 by 48.6 um (2,403 um²) and is the array's pitch. The program bench's lone selected fuse carried 28.9 mA at ff_hot in run F. At ff, 1.98 V and -20 C, a crossing that no corner covers, the same bench on the merged netlist gave 23.9 mA in each of four fuses, 35.8 mA in a fuse that programs alone, 95.6 mA a group and 14.4 uA in a fuse not to be blown (doc/corner_crossings.md, run outside CI). The drawn program path is held to 40 mA a fuse and 100 mA a group under the kit's average current figures (doc/layout.md).
+The group and the tile also passed the kit's KLayout DRC and Magic's full rules, LVS and extraction in run F. Neither rule set checks how far an implant encloses diffusion and tap (nsd.5a and psd.5a, 0.125 um); tests/layout/check_implant.py does, in `make test`, and the group and the tile meet it since the nsdm round the p rows' well ties was widened, the only change to the drawing since run F, which leaves Magic's extraction of the group the same netlist (doc/layout.md, Checks). The group is 49.45 by 48.6 um (2,403 um²) and is the array's pitch. The program bench's lone selected fuse carried 28.9 mA at ff_hot in run F. At ff, 1.98 V and -20 C, a crossing that no corner covers, the same bench on the merged netlist gave 23.9 mA in each of four fuses, 35.8 mA in a fuse that programs alone, 95.6 mA a group and 14.4 uA in a fuse not to be blown (doc/corner_crossings.md, run outside CI). The drawn program path is held to 40 mA a fuse and 100 mA a group under the kit's average current figures (doc/layout.md).
 
 Every planted fault was caught in run F: aliased decoder nodes fail address_decode (128 wrong lines), a majority threshold of two fails sequencer_bench, the dropped dummy tri-state gives a systematic offset of 29.2 mV and a model fraction of ones of 0.824, the quarter-width MPROG 4.83 mA in a selected fuse at ss_cold, and a longer QB wire in the drawing 214.8 mV on the extracted group. tests/pex/compare.sh held 56 figures of the program, offset and powerup benches within a tenth on the merged and the unmerged netlist, with one listed miss (the fraction of ones over 50 samples, whose mismatch draws differ between the two netlists). A sense latch stuck at 1 is a recorded run of the macro bench (`make stuck-latch`, tt, nominal devices, on an earlier drawing): it ended with 28 bit errors in the read-back and 65 state reads that disagreed with their cells.
 

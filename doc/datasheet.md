@@ -49,7 +49,7 @@ A row whose 16 majorities are all 1 holds no blown fuse after enrollment. It hap
 
 ## Area
 
-The drawn header group is 49.45 by 48.6 um, 2,403 um², and it abuts its neighbours on all four sides, so it is also the array's pitch (doc/layout.md; the 3 by 3 tile of signoff/awakey_tile.toml passes DRC and LVS as placed). The array of 4 by 8 groups is then 197.8 by 388.8 um, 0.077 mm². The periphery is not drawn yet. With a rough allowance of 0.045 mm² for it (the decoder and 32 header drivers, the four columns and latches, and the reference's ten 30 by 30 um MIM capacitors, 9,000 um² that can lie over logic), the macro comes to about 0.12 mm². That allowance is an estimate, not a layout figure. The enrollment sequencer routed by the stock flow takes 24,863 um² more (doc/sequencer.md).
+The drawn header group is 49.45 by 48.6 um, 2,403 um², and it abuts its neighbours on all four sides, so it is also the array's pitch (doc/layout.md; the 3 by 3 tile of signoff/awakey_tile.toml passes DRC and LVS as placed, and tests/layout/check_implant.py the implant enclosure that the DRC deck leaves out). The array of 4 by 8 groups is then 197.8 by 388.8 um, 0.077 mm². The periphery is not drawn yet. With a rough allowance of 0.045 mm² for it (the decoder and 32 header drivers, the four columns and latches, and the reference's ten 30 by 30 um MIM capacitors, 9,000 um² that can lie over logic), the macro comes to about 0.12 mm². That allowance is an estimate, not a layout figure. The enrollment sequencer routed by the stock flow takes 24,863 um² more (doc/sequencer.md).
 
 ## Curves
 

@@ -67,3 +67,6 @@ Merging the header's 20 fingers into one w=700 nf=20 device raised the current i
 
 ## The offset bench held the pair while it decided
 The offset bench and the model's offset and mismatch runs held Q and QB at plus and minus half the offset through switches until PWSB fell below 0.25 V, while the power gate conducts from about 1.2 V, so the pair was held while it regenerated and the power-up itself never reached the figure. The offset is now a source in series with the gate of the inverter that drives Q, in a copy of the netlist (benches/offset/inject.py), bisected while the cell powers up through its own gate on the decoder's edge. At ngspice's default reltol of 1e-3 the decision flipped back and forth over a 0.5 mV sweep at ff_hot and every cell read 7.27 mV, because the time-step error in Q - QB during a power-up under a nanosecond was about 1 mV. The offset decks run at reltol 1e-5, which gave the same flip points as 1e-6 within one bisection step. A bracket of 200 mV was too narrow for the planted longer QB wire, whose cell flips near 213 mV, so the row came out unmeasured rather than failed; the bracket is now 500 mV and must flip at both ends.
+
+## The well ties' nsdm stopped short of their taps
+The nsdm round each p row's well tie was 0.6 um tall over a 0.4 um tap, 0.1 um above and below it against the kit's 0.125 um (nsd.5a): two edges at each of the group's eight well ties, 16 in the group and 144 in the tile. signoff's DRC passed it, because the kit's KLayout deck has no implant enclosure rule and Magic does not see the implants of a GDS. The nsdm is now 0.65 um tall, and tests/layout/check_implant.py holds nsd.5a and psd.5a in the group and the tile.

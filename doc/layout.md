@@ -108,7 +108,7 @@ Figures are in mV, cells 0 to 3, on Magic's unmerged extraction. The largest is 
 
 ## Checks
 
-signoff/awakey_group.toml signs the group off as an analog block: the kit's KLayout DRC deck and Magic's full rules, LVS against cells/awakey_group.spice and cells/awakey_cell.spice, extraction with capacitance (no wire resistance), and the offset bench on the extracted group at all five corners. signoff/awakey_tile.toml does the same for the tile against cells/awakey_tile.spice, where each column wire is one net through the three rows and each WL and PWSB line one net through the three groups. Both pass drc, lvs and pex (`signoff run ... --only drc,lvs,pex`). The group's drc takes about 7 s and the tile's about 35 s, with 12 s for its lvs.
+signoff/awakey_group.toml signs the group off as an analog block: the kit's KLayout DRC deck and Magic's full rules, LVS against cells/awakey_group.spice and cells/awakey_cell.spice, extraction with capacitance (no wire resistance), and the offset bench on the extracted group at all five corners. signoff/awakey_tile.toml does the same for the tile against cells/awakey_tile.spice, where each column wire is one net through the three rows and each WL and PWSB line one net through the three groups. Both pass drc, lvs and pex (`signoff run ... --only drc,lvs,pex`). The group's drc takes about 7 s and the tile's about 35 s, with 12 s for its lvs. Neither rule set checks how far nsdm and psdm enclose diffusion and tap (nsd.5a and psd.5a, 0.125 um): the kit's KLayout deck has no such rule, and Magic does not see a GDS's implants. tests/layout/check_implant.py checks it instead, in the group and the tile (below). The nsdm round each p row's well tie is 0.66 by 0.65 um, 0.125 um round its 0.41 by 0.4 um tap; this implant alone changed since run F of the README, and Magic's extraction of the group is the same netlist, line for line, before and after it.
 
 In signoff/awakey.toml the group is a drawn cell, so every bench that uses it simulates the extracted group. There it is Magic's extraction (`signoff extract`) with each transistor's parallel fingers merged into one multi-finger device, its widths and diffusion areas summed, and every capacitor kept (`make pex`, tools/merge_fingers.py, tested by tests/pex). signoff takes that netlist only if it matches the schematic. Magic gives 189 fingers, which become 83 devices: one for each device of the schematic, once the two halves of each MPROG and MREAD count as one, except the header, which is merged into ten bundles of 70 um (Range crossings, Finger merge). signoff/awakey_group.toml simulates Magic's netlist as it is.
 
@@ -120,6 +120,7 @@ tests/layout/run.sh draws the group and the tile and checks them:
 | check_symmetry.py | Q and QB of every cell carry equal wire area on every layer, in the group and in the tile's middle group, and the planted longer QB wire is refused |
 | check_neck.py | Every neck at least the kit's spacing from met3 and met4 in plan view (the old geometry, with the HT strap over the neck's top 0.4 um, fails) |
 | check_cuts.py | The cuts on each program path of cell 0 and the header against its peak, with no misses listed |
+| check_implant.py | Every diffusion and tap under nsdm or psdm at least 0.125 um inside it (nsd.5a, psd.5a), except along a butting edge, and none under no implant, in the group and in the tile (the old well tie, 0.1 um above and below its tap, fails) |
 | check_tile.py | Each column wire one met2 path from the tile's bottom to its top and each WL and PWSB line one met1 path across it, none joined to another |
 
 Each check has known-answer cases, including broken layouts that it must refuse.
