@@ -114,6 +114,10 @@ Every run ended ERRORS 0 and SKIPPED 0 with 0 bit errors. The iterations are tho
 
 Run G is .ci/run on a clean clone of commit 2a9c629 (2026-12-25, -j 11), which differs from run F's commit only in README, doc/ and the text of signoff/pending, so the ten macro runs simulated the same decks. All three configurations ended SIGNOFF PASS, every run with 0 bit errors, and .ci/run took 74 minutes on 8 cores, against 50 in run F and within the 75-minute bound by one minute. ngspice's transient analysis time was 50.0 to 57.1 minutes a run (tt 57.1 and 50.1, ss_cold 54.2 and 52.9, ff_hot 52.6 and 51.0, sf_hot 50.1 and 50.5, fs_cold 50.0 and 54.2), and signoff's spec item took 3,566 s. Iterations, reads and pulses were not kept from this run. The same decks cost about half as much CPU again as in run F, so the CPU a run varies with the machine's state by that much; the cause was not isolated.
 
+## Run H, the same deck on a slower machine
+
+Run H is .ci/run on a clean clone of commit f024ebb (2026-12-26, -j 11). Against run F's commit the drawing changed only in the nsdm round the p rows' well ties, which leaves Magic's extraction of the group the same netlist, so the ten macro runs simulated the same decks. All three configurations ended SIGNOFF PASS, faults 5 of 5, every macro run with 0 bit errors, and tests/pex/compare.sh held 56 figures within 10% with its one listed miss. Each macro run took exactly the Newton iterations of run F, while ngspice's transient analysis time was 58.1 to 67.3 minutes a run (tt 67.3 and 60.7, ss_cold 62.3 and 61.9, ff_hot 60.8 and 58.1, sf_hot 59.9 and 58.9, fs_cold 58.6 and 62.8); signoff's spec item took 4,243 s and .ci/run 91 minutes on 8 cores, over the 75-minute bound. After it, on the idle machine, a copy of run H's tt sample 1 deck stopped at 15 us, ngspice alone, took 41,952 iterations and 256 s of transient analysis time, against 144 s for 41,909 iterations in the trial under Merged fingers and rising-edge restarts. So each iteration cost about 1.8 times as much even with nothing else running; the cause lies outside the decks and was not isolated.
+
 ## Attempts to cut the cost
 
 | Attempt | Effect on a read | Kept |
