@@ -17,7 +17,7 @@ REACH = 0.5
 
 def enclosures(path):
     """Every enclosure under REACH, as (um, rule, x, y) at the middle of its inner edge, and any active outside both
-    implants, as (rule "outside", area in um^2, x, y). Returns (found, outside)."""
+    implants, as (area in um^2, x, y). Returns (found, outside)."""
     layout = db.Layout()
     layout.read(path)
     top = layout.top_cell()
@@ -44,14 +44,14 @@ def enclosures(path):
             middle = pair.second.bbox().center()
             found.append((round(pair.distance() * dbu, 4), rule, round(middle.x * dbu, 3), round(middle.y * dbu, 3)))
     covered = implants["nsd.5a"][0] + implants["psd.5a"][0]
-    outside = [("outside", round(polygon.area() * dbu ** 2, 4), round(polygon.bbox().center().x * dbu, 3),
+    outside = [(round(polygon.area() * dbu ** 2, 4), round(polygon.bbox().center().x * dbu, 3),
                 round(polygon.bbox().center().y * dbu, 3)) for polygon in (active - covered).each()]
-    return sorted(found, key=lambda item: (item[0], item[1], item[2], item[3])), outside
+    return sorted(found), outside
 
 
 def worst(found):
     """The least enclosure (um, rule, x, y), or (REACH, None, None, None) when none is under REACH."""
-    return min(found, key=lambda item: (item[0], item[1], item[2], item[3]), default=(REACH, None, None, None))
+    return min(found, default=(REACH, None, None, None))
 
 
 if __name__ == "__main__":
@@ -64,7 +64,7 @@ if __name__ == "__main__":
     short = [item for item in found if item[0] < ENCLOSURE - 1e-9]
     for distance, rule, x, y in short:
         print(f"FAIL {rule} enclosure {distance:.3f} um under {ENCLOSURE} um at ({x:.3f}, {y:.3f})")
-    for _, area, x, y in outside:
+    for area, x, y in outside:
         print(f"FAIL {area:.4f} um^2 of diffusion or tap under no implant at ({x:.3f}, {y:.3f})")
     distance, rule, x, y = worst(found)
     least = f"least {distance:.3f} um ({rule} at ({x:.3f}, {y:.3f}))" if rule else f"none under {REACH} um"

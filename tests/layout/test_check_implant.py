@@ -7,6 +7,7 @@ import tempfile
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import broken_inputs  # noqa: E402
 import check_implant  # noqa: E402
 
 LAYERS = {"diff": (65, 20), "tap": (65, 44), "nsdm": (93, 44), "psdm": (94, 20)}
@@ -41,7 +42,8 @@ def expect(title, boxes, answer, outside=0):
     try:
         found, uncovered = run(boxes)
         distance, rule, x, y = check_implant.worst(found)
-        got = (distance, rule) + ((x, y) if answer[2] is not None else (None, None)), len(uncovered)
+        placed = answer != "error" and answer[2] is not None
+        got = (distance, rule) + ((x, y) if placed else (None, None)), len(uncovered)
     except ValueError:
         got = "error", None
     verdict(got == (answer, outside), f"{title}: got {got}, expected {(answer, outside)}")
@@ -77,16 +79,8 @@ expect("first tap worse", tap(0, 0, 0.125, 0.1) + tap(5, 0, 0.125, 0.11), (0.1, 
 
 # Check broken inputs
 expect("no diffusion", [("nsdm", 0, 0, 1, 1)], "error", outside=None)
-with tempfile.TemporaryDirectory() as folder:
-    garbled = os.path.join(folder, "garbled.gds")
-    with open(garbled, "w") as handle:
-        handle.write("not a stream\n")
-    for path in (garbled, os.path.join(folder, "missing.gds")):
-        try:
-            check_implant.enclosures(path)
-            verdict(False, f"{os.path.basename(path)} was read")
-        except (RuntimeError, ValueError, OSError):
-            verdict(True, f"{os.path.basename(path)} refused")
+for refused, text in broken_inputs.refusals(check_implant.enclosures):
+    verdict(refused, text)
 
 print(f"test_check_implant: {failures} failed")
 sys.exit(1 if failures else 0)

@@ -7,6 +7,7 @@ import tempfile
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import broken_inputs  # noqa: E402
 import check_neck  # noqa: E402
 
 LAYERS = {"met2": (69, 20), "marker": (69, 13), "met3": (70, 20), "met4": (71, 20)}
@@ -59,17 +60,9 @@ expect("first neck worse", [(0, 0), (10, 0)], [("met3", -3, 1.75, 3, 6), ("met3"
 
 # Check broken inputs
 expect("no neck", [], [("met3", -3, 2, 3, 6)], "error")
-with tempfile.TemporaryDirectory() as folder:
-    garbled = os.path.join(folder, "garbled.gds")
-    with open(garbled, "w") as handle:
-        handle.write("not a stream\n")
-    for path in (garbled, os.path.join(folder, "missing.gds")):
-        try:
-            check_neck.clearances(path)
-            print(f"FAIL  {os.path.basename(path)} was read")
-            failures += 1
-        except (RuntimeError, ValueError, OSError):
-            print(f"ok  {os.path.basename(path)} refused")
+for refused, text in broken_inputs.refusals(check_neck.clearances):
+    failures += not refused
+    print(f"{'ok' if refused else 'FAIL'}  {text}")
 
 print(f"test_check_neck: {failures} failed")
 sys.exit(1 if failures else 0)

@@ -7,6 +7,7 @@ import tempfile
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import broken_inputs  # noqa: E402
 import check_symmetry  # noqa: E402
 
 failures = 0
@@ -58,17 +59,9 @@ expect("worse in first cell", [("X0/Q", "met1", 3), ("X0/QB", "met1", 6), ("X1/Q
 # Check broken inputs
 expect("QB label missing", [("X0/Q", "li", 5), ("X1/Q", "li", 5)], "error")
 expect("no labels", [("A", "li", 5)], "error")
-with tempfile.TemporaryDirectory() as folder:
-    garbled = os.path.join(folder, "garbled.gds")
-    with open(garbled, "w") as handle:
-        handle.write("not a stream\n")
-    for path in (garbled, os.path.join(folder, "missing.gds")):
-        try:
-            check_symmetry.wire_areas(path)
-            print(f"FAIL  {os.path.basename(path)} was read")
-            failures += 1
-        except (RuntimeError, ValueError, OSError):
-            print(f"ok  {os.path.basename(path)} refused")
+for refused, text in broken_inputs.refusals(check_symmetry.wire_areas):
+    failures += not refused
+    print(f"{'ok' if refused else 'FAIL'}  {text}")
 
 print(f"test_check_symmetry: {failures} failed")
 sys.exit(1 if failures else 0)
