@@ -118,6 +118,8 @@ Run G is .ci/run on a clean clone of commit 2a9c629 (2026-12-25, -j 11), which d
 
 Run H is .ci/run on a clean clone of commit f024ebb (2026-12-26, -j 11). Against run F's commit the drawing changed only in the nsdm round the p rows' well ties, which leaves Magic's extraction of the group the same netlist, so the ten macro runs simulated the same decks. All three configurations ended SIGNOFF PASS, faults 5 of 5, every macro run with 0 bit errors, and tests/pex/compare.sh held 56 figures within 10% with its one listed miss. Each macro run took exactly the Newton iterations of run F, while ngspice's transient analysis time was 58.1 to 67.3 minutes a run (tt 67.3 and 60.7, ss_cold 62.3 and 61.9, ff_hot 60.8 and 58.1, sf_hot 59.9 and 58.9, fs_cold 58.6 and 62.8); signoff's spec item took 4,243 s and .ci/run 91 minutes on 8 cores, over the 75-minute bound. After it, on the idle machine, a copy of run H's tt sample 1 deck stopped at 15 us, ngspice alone, took 41,952 iterations and 256 s of transient analysis time, against 144 s for 41,909 iterations in the trial under Merged fingers and rising-edge restarts. So each iteration cost about 1.8 times as much even with nothing else running; the cause lies outside the decks and was not isolated.
 
+Run I is .ci/run on a clean clone of commit 257eee1 (2026-12-26), which against f024ebb changed only documents and the layout checks' tests. All three configurations ended SIGNOFF PASS, faults 5 of 5, every macro run with 0 bit errors and compare.sh 56 figures within 10% with its one listed miss. The macro runs again took run F's iterations exactly, at 53.9 to 63.9 minutes of transient analysis time a run (tt 63.9 and 57.4, ss_cold 60.5 and 60.0, ff_hot 53.9 and 57.0, sf_hot 55.3 and 56.9, fs_cold 55.9 and 56.6); signoff's spec item took 4,014 s and .ci/run 85 minutes on 8 cores, over the 75-minute bound.
+
 ## Attempts to cut the cost
 
 | Attempt | Effect on a read | Kept |
